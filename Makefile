@@ -1,0 +1,59 @@
+# gibcts build: xschem leaf cells to SPICE, trim_sar for ngspice's d_cosim, save lists for the stress check
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES   := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
+SPICE    := $(wildcard spice/*.spice)
+export TMPDIR := /tmp
+
+.PHONY: all netlists rtl saves test signoff clean logic-bench reset-test
+
+all: netlists rtl saves
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines; restore them so that ngspice can read each leaf alone.
+# Each run gets its own undo store, because runs that start together can otherwise exit with no netlist.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.raw.spice $<
+	test -s build/xschem/$*.raw.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
+	rm -f build/xschem/$*.raw.spice
+
+rtl: build/rtl/trim_sar.vvp
+
+build/rtl/trim_sar.vvp: rtl/trim_sar.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# The stress check reads every MOS terminal net of the whole run, and nothing else is saved.
+saves: build/stress/startup.save build/stress/supply.save
+
+build/stress/startup.save: benches/startup.sp $(SPICE) $(NETLISTS) measure/netlist.py
+	@mkdir -p build/stress
+	python3 -m measure.netlist $< --extra vout en xdut.cal xdut.ph1 xdut.ph2 > $@
+
+build/stress/supply.save: benches/supply.sp $(SPICE) $(NETLISTS) measure/netlist.py
+	@mkdir -p build/stress
+	python3 -m measure.netlist $< --extra vout_clean vout_square > $@
+
+# Icarus runs of the logic alone; each prints its figures as name = number.
+logic-bench: rtl/trim_sar.sv tb/trim_sar_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/trim_sar_tb.vvp rtl/trim_sar.sv tb/trim_sar_tb.sv
+	vvp -n build/rtl/trim_sar_tb.vvp
+
+reset-test: rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/trim_sar_reset_tb.vvp rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
+	vvp -n build/rtl/trim_sar_reset_tb.vvp
+
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/gibcts.toml
+
+clean:
+	rm -rf build

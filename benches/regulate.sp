@@ -1,0 +1,37 @@
+gibcts regulation from initial conditions near 2.50 V, load {iload}
+
+.include ../spice/gibcts.spice
+.param iload=40u
+* At no load the limit cycle is long, so that record holds at least three of them.
+.param tstop={iload > 1u ? 10u : 36u}
+
+* SUPPLY AND INPUTS
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 0.5
+vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclk clk_source clk 50
+ven en_source 0 pwl(0 0 100n 0 101n {vdd})
+ren en_source en 1k
+vref vref_source 0 0.8
+rref vref_source vref 10k
+cref vref 0 1p
+
+xdut vdd 0 clk en vref vout ready gibcts
+
+* LOAD
+vbias bias_supply 0 1.2
+ibias bias_supply bias {iload}
+xmbias bias bias 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
+vload vout sink 0
+xmsink sink bias 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
+cready ready 0 10f
+
+.ic v(vout)=2.53 v(xdut.va)=2.53 v(xdut.v1)={vdd}
+.save v(vout) v(xdut.ph2) i(vsup) i(vload)
+.tran 0.2n {tstop}
+
+.control
+option method=gear reltol=1e-4
+run
+write regulate.raw v(vout) v(xdut.ph2) i(vsup) i(vload)
+.endc

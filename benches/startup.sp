@@ -1,0 +1,35 @@
+gibcts start-up from enable with every node discharged, 40 uA load
+
+.include ../spice/gibcts.spice
+.include ../build/stress/startup.save
+.param iload=40u
+
+* SUPPLY AND INPUTS
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 0.5
+vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclk clk_source clk 50
+ven en_source 0 pwl(0 0 200n 0 201n {vdd})
+ren en_source en 1k
+vref vref_source 0 0.8
+rref vref_source vref 10k
+cref vref 0 1p
+
+xdut vdd 0 clk en vref vout ready gibcts
+
+* LOAD
+* A mirrored thick-oxide sink: it cannot pull VOUT below VSS, unlike an ideal current source.
+vbias bias_supply 0 1.2
+ibias bias_supply bias {iload}
+xmbias bias bias 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
+vload vout sink 0
+xmsink sink bias 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
+cready ready 0 10f
+
+.ic v(vout)=0 v(xdut.v1)=0 v(xdut.va)=0
+
+.control
+option method=gear reltol=1e-4
+tran 0.2n 22u uic
+write startup.raw
+.endc

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+architecture, working concrete cases by hand. A second review of the corrected plan followed. Each
+finding below was fixed in the plan or in the circuit, and each has a test or run that covers it. The
+"Status" column says what that test has shown so far; a run that has not been made is listed in
+signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The comparator fired at the start of a cycle, before that cycle's charge reached VOUT, so the
+       first pulse was judged low and a second followed: about 75 mV peak to peak at fast_hot, 40 uA.
+     - high
+     - The comparator fires at a fixed point of every cycle, well after PH2 rises, and its latched
+       decision is ready before the next cycle's first edge.
+     - regulate bench prints burst_max beside ripple_pp; clkgen_block prints where CMPCLK rises
+       against PH2 and the next CLK edge.
+   * - 2
+     - VC2 referred to VDD has no supply when VA falls to VOUT minus VDD in phase B, so G2 sticks and
+       MA moves no charge at slow_cold, or conducts backwards where it does switch.
+     - high
+     - VC2 swings G2 between VSS (cascoded HV NMOS pull-down) and the held rail VH, the larger of VA
+       and VOUT.
+     - pump_block prints the backward charge through MA per pulse; startup_time and overstress rows
+       at every corner.
+   * - 3
+     - Dead times sized at fast_hot are too short at slow_cold, where VC1 is five times slower, so PH1
+       rises with MP1 on and about 1 pC a pulse returns to VDD.
+     - medium
+     - Dead times are sized at slow_cold.
+     - pump_block prints G1 as PH1 crosses mid-rail and the charge back through MP1; clkgen_block
+       prints every gap of the sequence.
+   * - 4
+     - With C1 equal to CA, MD conducts backwards at the end of phase B (0.59 V of source-gate voltage
+       at fast_hot).
+     - medium
+     - C1 = 2 CA (20 and 10 pF).
+     - pump_block prints the backward charge through MD per pulse at fast_hot.
+   * - 5
+     - Divider units of minimum rhigh size give 29 mV at 3 sigma on VOUT against an 8 mV share, and
+       calibration cannot remove it.
+     - medium
+     - Units of at least 187 um2.
+     - The trim bench holds the divider with mismatch models, so trim_threshold carries its error.
+   * - 6
+     - V1 dips below VDD after PH1 falls, forward-biasing the junction of a well fixed to V1, or
+       emptying C1 into VDD through one fixed to VDD.
+     - medium
+     - Well selectors tie each switch well to the larger of its two terminals.
+     - pump_block prints the well and substrate charge per pulse; overstress row.
+   * - 7
+     - At slow_cold the fixed charge of each pulse nearly uses the 83 uA that 45 % efficiency allows.
+     - medium
+     - MA is driven harder rather than made wider; the SAR clock is gated once READY is high; the fixed
+       charge per pulse is budgeted at both extreme corners.
+     - efficiency row at every corner; pump_block prints the supply charge per pulse.
+   * - 8
+     - At no load and fast_hot one limit cycle lasts about 10 us, so a 15 us record leaves the mean
+       uncertain by 20 mV.
+     - medium
+     - The no-load run starts just after a pulse, covers at least three limit cycles and averages
+       between burst starts.
+     - regulate prints limit_cycles, and its measurement code fails on fewer than three; a test with
+       a known period.
+   * - 9
+     - A gate-level SAR in ngspice costs more CPU than the whole analog part.
+     - medium
+     - trim_sar enters every ngspice bench through d_cosim of its RTL, its outputs driven by kit cells.
+     - Each bench's CPU time is in the README.
+   * - 10
+     - An ideal load current source drags VOUT negative while the pump is held off for calibration.
+     - medium
+     - Every bench loads VOUT with a mirrored HV NMOS sink.
+     - startup uses that load from a discharged output.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The node table's VA peak assumes equal flying capacitors. With C1 = 2 CA, one pulse after a skip
+       at fast_hot lifts VA and VH to about 3.47 V, and 3.57 V on the high half of the supply square
+       wave, so a VC2 that spans VH to VSS overstresses its pull-up PMOS.
+     - high
+     - VC2's pull-up path has PMOS cascodes, so that no device pair spans VH to VSS.
+     - overstress row (start-up bench) and the supply bench's own stress_margin_v row, both at every
+       corner.
+   * - 12
+     - A trim code found at a cold enable leaves 4 to 7 mV at the comparator once the chip is hot,
+       because a capacitor DAC's step follows the input pair's I/gm while the offset does not.
+     - medium
+     - The trim step is measured at each corner so that its drift is known and budgeted.
+     - sense_trim prints the LSB at -20, 27 and 85 C. A bench that calibrates at one extreme and
+       measures at the other is not built yet and is listed as pending.
+   * - 13
+     - The trim bench's threshold error leaves out the mean's offset above the threshold (about half
+       the ripple), so a chip with both errors can sit outside 2.50 V plus or minus 60 mV while both
+       rows pass.
+     - medium
+     - trim.vout_error is to become the predicted mean output: each sample's threshold plus the
+       mean-to-threshold offset of the regulate bench at the same corner.
+     - Not built yet: signoff runs each bench alone and shares no figures between them, so the offset
+       must come from the model's projection. Listed as pending.

@@ -1,0 +1,38 @@
+"""What every post-simulation script of the benches shares: the run folder, the raw file and the printing."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import netlist, rawfile, waveform
+
+FAILURES = (rawfile.RawError, netlist.NetlistError, waveform.MeasureError)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise rawfile.RawError("SIGNOFF_DIR does not name the run folder")
+    return Path(folder)
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise rawfile.RawError(f"SIGNOFF_VDD is {text!r}, not a voltage") from None
+
+
+def figure(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def main(body):
+    """Run body(); any failure to measure prints why and exits 1, so that no figure stands."""
+    try:
+        body()
+    except FAILURES as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        print(f"measure failed: {error}")
+        sys.exit(1)

@@ -1,14 +1,18 @@
-# gibcts build: xschem leaf cells to SPICE, trim_sar for ngspice's d_cosim, save lists for the stress check
-
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 SPICE    := $(wildcard spice/*.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl saves test signoff clean logic-bench reset-test
+.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test
 
 all: netlists rtl saves
+
+# Everything the build, tests and sign-off use that a fresh machine may lack.
+setup: python-setup
+	apt-get update -qq
+	apt-get install -y -qq patch make >/dev/null
+	for tool in xschem ngspice iverilog vvp openroad yosys signoff; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
 
 netlists: $(NETLISTS)
 
@@ -32,11 +36,11 @@ saves: build/stress/startup.save build/stress/supply.save
 
 build/stress/startup.save: benches/startup.sp $(SPICE) $(NETLISTS) measure/netlist.py
 	@mkdir -p build/stress
-	python3 -m measure.netlist $< --extra vout en xdut.cal xdut.ph1 xdut.ph2 > $@
+	python3 -m measure.netlist $< --cells $(NETLISTS) --extra vout en xdut.cal xdut.ph1 xdut.ph2 > $@
 
 build/stress/supply.save: benches/supply.sp $(SPICE) $(NETLISTS) measure/netlist.py
 	@mkdir -p build/stress
-	python3 -m measure.netlist $< --extra vout_clean vout_square > $@
+	python3 -m measure.netlist $< --cells $(NETLISTS) --extra vout > $@
 
 # Icarus runs of the logic alone; each prints its figures as name = number.
 logic-bench: rtl/trim_sar.sv tb/trim_sar_tb.sv
@@ -49,10 +53,13 @@ reset-test: rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
 	iverilog -g2012 -Wall -o build/rtl/trim_sar_reset_tb.vvp rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
 	vvp -n build/rtl/trim_sar_reset_tb.vvp
 
-test:
+python-setup:
+	python3 -m pip install -q --disable-pip-version-check pytest numpy
+
+test: python-setup
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	signoff run signoff/gibcts.toml
 
 clean:

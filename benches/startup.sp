@@ -18,18 +18,19 @@ cref vref 0 1p
 xdut vdd 0 clk en vref vout ready gibcts
 
 * LOAD
-* A mirrored thick-oxide sink: it cannot pull VOUT below VSS, unlike an ideal current source.
+* A mirrored thick-oxide sink: it cannot pull VOUT below VSS, unlike an ideal current source. Long
+* channels keep its current within a few percent of iload from 0.7 to 2.6 V.
 vbias bias_supply 0 1.2
 ibias bias_supply bias {iload}
-xmbias bias bias 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
+xmbias bias bias 0 0 sg13_hv_nmos w=20u l=4u ng=4 m=1
 vload vout sink 0
-xmsink sink bias 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
+xmsink sink bias 0 0 sg13_hv_nmos w=20u l=4u ng=4 m=1
 cready ready 0 10f
 
 .ic v(vout)=0 v(xdut.v1)=0 v(xdut.va)=0
 
 .control
-option method=gear reltol=1e-4
-tran 0.2n 22u uic
+option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
+tran 0.5n 12u uic
 write startup.raw
 .endc

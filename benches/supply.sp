@@ -1,47 +1,42 @@
-gibcts supply rejection: 40 uA with a clean supply and with a 100 mV, 1 MHz square wave, side by side
+gibcts supply rejection: 40 uA, clean supply, then a 100 mV, 1 MHz square wave added from 6 us
 
 .include ../spice/gibcts.spice
 .include ../build/stress/supply.save
 .param iload=40u
 
-* SUPPLIES
-* The square wave is centred on the corner's supply, 10 ns edges.
-vclean clean_source 0 {vdd}
-rclean clean_source vdd_clean 0.5
-vsquare square_source 0 pulse({vdd - 0.05} {vdd + 0.05} 0 10n 10n 490n 1u)
-rsquare square_source vdd_square 0.5
+* SUPPLY
+* The square wave is centred on the corner's supply and has 10 ns edges. Two sources in series hold the
+* supply clean until 6 us: the pulse rises by 100 mV as the offset steps down by 50 mV.
+vclean supply_clean 0 {vdd}
+vsquare supply_square supply_clean pulse(0 0.1 6u 10n 10n 490n 1u)
+voffset supply_offset supply_square pwl(0 0 6u 0 6.01u -0.05)
+rsup supply_offset vdd 0.5
 
 * INPUTS
-* Both copies take the same clock, enable and reference, each through its own source impedance.
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-rclk_clean clk_source clk_clean 50
-rclk_square clk_source clk_square 50
+rclk clk_source clk 50
 ven en_source 0 pwl(0 0 100n 0 101n {vdd})
-ren_clean en_source en_clean 1k
-ren_square en_source en_square 1k
+ren en_source en 1k
 vref vref_source 0 0.8
-rref_clean vref_source vref_clean 10k
-rref_square vref_source vref_square 10k
-cref_clean vref_clean 0 1p
-cref_square vref_square 0 1p
+rref vref_source vref 10k
+cref vref 0 1p
 
-xclean vdd_clean 0 clk_clean en_clean vref_clean vout_clean ready_clean gibcts
-xsquare vdd_square 0 clk_square en_square vref_square vout_square ready_square gibcts
-cready_clean ready_clean 0 10f
-cready_square ready_square 0 10f
+xdut vdd 0 clk en vref vout ready gibcts
+cready ready 0 10f
 
-* LOADS
+* LOAD
+* A mirrored thick-oxide sink: it cannot pull VOUT below VSS, unlike an ideal current source. Long
+* channels keep its current within a few percent of iload from 0.7 to 2.6 V.
 vbias bias_supply 0 1.2
 ibias bias_supply bias {iload}
-xmbias bias bias 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
-xmsink_clean vout_clean bias 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
-xmsink_square vout_square bias 0 0 sg13_hv_nmos w=20u l=1u ng=4 m=1
+xmbias bias bias 0 0 sg13_hv_nmos w=20u l=4u ng=4 m=1
+xmsink vout bias 0 0 sg13_hv_nmos w=20u l=4u ng=4 m=1
 
-.ic v(vout_clean)=2.53 v(xclean.va)=2.53 v(xclean.v1)={vdd} v(vout_square)=2.53 v(xsquare.va)=2.53 v(xsquare.v1)={vdd}
-.tran 0.2n 9u
+.ic v(vout)=2.53 v(xdut.va)=2.53 v(xdut.v1)={vdd}
+.tran 0.2n 10u
 
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
 run
 write supply.raw
 .endc

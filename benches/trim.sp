@@ -37,12 +37,12 @@ cready ready 0 10f
 .tran 0.2n 4.8u
 
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
 run
 write trim.raw v(vout) v(ready) v(cmpclk) v(pump)
-let code = (v(t4) > v(vdd)/2)*16 + (v(t3) > v(vdd)/2)*8 + (v(t2) > v(vdd)/2)*4 + (v(t1) > v(vdd)/2)*2 + (v(t0) > v(vdd)/2)
+let code = (v(t4) gt v(vdd)/2)*16 + (v(t3) gt v(vdd)/2)*8 + (v(t2) gt v(vdd)/2)*4 + (v(t1) gt v(vdd)/2)*2 + (v(t0) gt v(vdd)/2)
 let trim_magnitude = code[length(code) - 1]
-let sign = (v(t5) > v(vdd)/2)
+let sign = (v(t5) gt v(vdd)/2)
 let trim_sign = sign[length(sign) - 1]
 print trim_magnitude trim_sign
 .endc

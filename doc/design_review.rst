@@ -25,29 +25,30 @@ First review
      - high
      - The comparator fires at a fixed point of every cycle, well after PH2 rises, and its latched
        decision is ready before the next cycle's first edge.
-     - regulate bench prints burst_max beside ripple_pp; clkgen_block prints where CMPCLK rises
-       against PH2 and the next CLK edge.
+     - regulate bench prints burst_max beside ripple_pp. The comparator fires on the rising clock edge,
+       about 20 ns after PH2 rose, and the pulse gate closes one delay cell later.
    * - 2
      - VC2 referred to VDD has no supply when VA falls to VOUT minus VDD in phase B, so G2 sticks and
        MA moves no charge at slow_cold, or conducts backwards where it does switch.
      - high
      - VC2 swings G2 between VSS (cascoded HV NMOS pull-down) and the held rail VH, the larger of VA
        and VOUT.
-     - pump_block prints the backward charge through MA per pulse; startup_time and overstress rows
-       at every corner.
+     - core bench prints the backward charge through MA per pulse (row core_backflow_ma);
+       startup_time and overstress rows at every corner.
    * - 3
      - Dead times sized at fast_hot are too short at slow_cold, where VC1 is five times slower, so PH1
        rises with MP1 on and about 1 pC a pulse returns to VDD.
      - medium
      - Dead times are sized at slow_cold.
-     - pump_block prints G1 as PH1 crosses mid-rail and the charge back through MP1; clkgen_block
-       prints every gap of the sequence.
+     - core bench prints G1 as PH1 crosses mid-rail, the charge back through MP1 and the least gap
+       of the sequence (rows core_g1_off, core_backflow_mp1, core_dead_time, core_edge_order).
    * - 4
      - With C1 equal to CA, MD conducts backwards at the end of phase B (0.59 V of source-gate voltage
        at fast_hot).
      - medium
      - C1 = 2 CA (20 and 10 pF).
-     - pump_block prints the backward charge through MD per pulse at fast_hot.
+     - core bench prints the backward charge through MD per pulse at every corner (row
+       core_backflow_md). The fast, hot, 1.08 V crossing is not run yet.
    * - 5
      - Divider units of minimum rhigh size give 29 mV at 3 sigma on VOUT against an 8 mV share, and
        calibration cannot remove it.
@@ -59,13 +60,15 @@ First review
        emptying C1 into VDD through one fixed to VDD.
      - medium
      - Well selectors tie each switch well to the larger of its two terminals.
-     - pump_block prints the well and substrate charge per pulse; overstress row.
+     - core bench prints the junction charge of the switch wells per pulse (row core_well);
+       overstress row.
    * - 7
      - At slow_cold the fixed charge of each pulse nearly uses the 83 uA that 45 % efficiency allows.
      - medium
      - MA is driven harder rather than made wider; the SAR clock is gated once READY is high; the fixed
        charge per pulse is budgeted at both extreme corners.
-     - efficiency row at every corner; pump_block prints the supply charge per pulse.
+     - efficiency row at every corner; the core bench prints the supply charge per pulse and the
+       part beyond three times the delivered charge (row core_overhead).
    * - 8
      - At no load and fast_hot one limit cycle lasts about 10 us, so a 15 us record leaves the mean
        uncertain by 20 mV.
@@ -102,7 +105,8 @@ Second review
        at fast_hot lifts VA and VH to about 3.47 V, and 3.57 V on the high half of the supply square
        wave, so a VC2 that spans VH to VSS overstresses its pull-up PMOS.
      - high
-     - VC2's pull-up path has PMOS cascodes, so that no device pair spans VH to VSS.
+     - VC2 was rebuilt: a small latch on VH whose low side (G2B) stops one NMOS threshold above VSS,
+       and G2 is low only in phase B, when VH equals VOUT. No pair spans the peak of VH to VSS.
      - overstress row (start-up bench) and the supply bench's own stress_margin_v row, both at every
        corner.
    * - 12
@@ -110,7 +114,7 @@ Second review
        because a capacitor DAC's step follows the input pair's I/gm while the offset does not.
      - medium
      - The trim step is measured at each corner so that its drift is known and budgeted.
-     - sense_trim prints the LSB at -20, 27 and 85 C. A bench that calibrates at one extreme and
+     - The sense bench prints the trim step at every corner (0.77 to 1.29 mV in hand runs). A bench that calibrates at one extreme and
        measures at the other is not built yet and is listed as pending.
    * - 13
      - The trim bench's threshold error leaves out the mean's offset above the threshold (about half

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import regulate, startup, supply, trim, waveform
+from measure import rawfile, regulate, startup, supply, trim, waveform
 
 PERIOD = 50e-9
 
@@ -88,20 +88,27 @@ def test_startup_fails_without_cal():
 # SUPPLY
 
 def test_supply_shift_over_whole_periods_in_either_order():
-    time = np.arange(0, 6.3e-6, 1e-9)
+    time = np.arange(0, 8.3e-6, 1e-9)
     flat = np.full_like(time, 2.500)
     square = 2.508 + 0.02 * np.sign(np.sin(2 * np.pi * 1e6 * time))
-    forward = supply.figures({"time": time, "vout_clean": flat, "vout_square": square}, 1e-6)
-    backward = supply.figures({"time": time, "vout_clean": square, "vout_square": flat}, 1e-6)
+    later = time >= 4e-6
+    forward = supply.figures({"time": time, "vout": np.where(later, square, flat)}, 1e-6, 4e-6, 3)
+    backward = supply.figures({"time": time, "vout": np.where(later, flat, square)}, 1e-6, 4e-6, 3)
     assert forward["vout_shift"] == pytest.approx(0.008, abs=2e-4)
     assert backward["vout_shift"] == pytest.approx(0.008, abs=2e-4)
-    assert forward["periods"] == 5
+    assert forward["vout_square"] > forward["vout_clean"] and backward["vout_square"] < backward["vout_clean"]
+    assert forward["periods"] == 3
 
 
-def test_supply_fails_without_a_whole_period():
-    time = np.arange(0, 1.5e-6, 1e-9)
+def test_supply_fails_without_room_for_its_windows():
+    time = np.arange(0, 5.5e-6, 1e-9)
+    plot = {"time": time, "vout": np.full_like(time, 2.5)}
     with pytest.raises(waveform.MeasureError):
-        supply.figures({"time": time, "vout_clean": time, "vout_square": time}, 1e-6)
+        supply.figures(plot, 1e-6, 4e-6, 3)
+    with pytest.raises(waveform.MeasureError):
+        supply.figures(plot, 1e-6, 2e-6, 2)
+    with pytest.raises(rawfile.RawError):
+        supply.figures({"time": time}, 1e-6, 2e-6, 1)
 
 # TRIM
 

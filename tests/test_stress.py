@@ -77,3 +77,16 @@ def test_a_net_missing_from_the_record_fails(tmp_path):
     plot = {"time": np.linspace(0, 1, 5), "vdd": np.ones(5)}
     with pytest.raises(rawfile.RawError):
         stress.worst(devices, plot)
+
+
+def test_an_include_through_a_variable_and_separate_cells_are_read(tmp_path, monkeypatch):
+    cells = tmp_path / "lib"
+    cells.mkdir()
+    (cells / "pair.spice").write_text(DECK.split("vdd vdd 0 1.2")[0].split("\n", 1)[1])
+    monkeypatch.setenv("CELLS_HOME", str(cells))
+    top = "top deck\n.include $CELLS_HOME/pair.spice $ a trailing comment\nxdut in out vdd 0 pair\n"
+    assert len(netlist.devices(deck(tmp_path, top))) == 6
+    loose = "top deck\nxdut in out vdd 0 pair\n"
+    assert len(netlist.devices(deck(tmp_path, loose), [cells / "pair.spice"])) == 6
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(deck(tmp_path, loose))

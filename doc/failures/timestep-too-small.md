@@ -1,0 +1,11 @@
+# Whole-circuit runs stopped with "timestep too small"
+
+With `reltol=1e-3` alone the start-up bench stopped at 10.9 us and 7.1 us and the regulate bench at 2.6 to
+3.3 us (typ, schematic), always on a falling clock edge once the loop was regulating. With `reltol=1e-4` the
+same start-up ran through but took 24 minutes, which CI cannot afford three times. The last points of a
+failing regulate run showed the old long-channel delay cell's output 0.13 V above VDD, kicked by the clock
+edge.
+
+Fix: the delay cell was redesigned (see the note on the delay chain), and every deck runs with
+`method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11`, which gives each node 100 Gohm to ground
+(25 pA at 2.5 V) and loosens the absolute tolerances. Start-up and regulate then ran to the end at typ.

@@ -2,8 +2,10 @@ gibcts regulation from initial conditions near 2.50 V, load {iload}
 
 .include ../spice/gibcts.spice
 .param iload=40u
-* At no load the limit cycle is long, so that record holds at least three of them.
-.param tstop={iload > 1u ? 10u : 36u}
+* At no load one limit cycle lasts up to about 12 us, so that record is long enough for three of them, and it
+* starts just above the threshold so that the first pulse comes soon after calibration.
+.param tstop={iload > 1u ? 10u : 48u}
+.param vstart={iload > 1u ? 2.53 : 2.51}
 
 * SUPPLY AND INPUTS
 vsup vsupply 0 {vdd}
@@ -28,12 +30,12 @@ vload vout sink 0
 xmsink sink bias 0 0 sg13_hv_nmos w=20u l=4u ng=4 m=1
 cready ready 0 10f
 
-.ic v(vout)=2.53 v(xdut.va)=2.53 v(xdut.v1)={vdd}
+.ic v(vout)={vstart} v(xdut.va)={vstart} v(xdut.v1)={vdd}
 .save v(vout) v(xdut.ph2) i(vsup) i(vload)
 .tran 0.2n {tstop}
 
 .control
-option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
+option method=trap reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
 run
 write regulate.raw v(vout) v(xdut.ph2) i(vsup) i(vload)
 .endc

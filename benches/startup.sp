@@ -3,6 +3,9 @@ gibcts start-up from enable with every node discharged, 40 uA load
 .include ../spice/gibcts.spice
 .include ../build/stress/startup.save
 .param iload=40u
+* The record ends 2 us after the output has settled at typ and fast_hot, and at 22 us at slow_cold, where the
+* start-up is slowest, so that an output still moving at 20 us shows as a miss.
+.param tstop={vdd < 1.1 ? 22u : 12u}
 
 * SUPPLY AND INPUTS
 vsup vsupply 0 {vdd}
@@ -29,8 +32,10 @@ cready ready 0 10f
 
 .ic v(vout)=0 v(xdut.v1)=0 v(xdut.va)=0
 
+.tran 0.5n {tstop} uic
+
 .control
 option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
-tran 0.5n 12u uic
+run
 write startup.raw
 .endc

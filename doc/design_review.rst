@@ -107,8 +107,9 @@ Second review
      - high
      - VC2 was rebuilt: a small latch on VH whose low side (G2B) stops one NMOS threshold above VSS,
        and G2 is low only in phase B, when VH equals VOUT. No pair spans the peak of VH to VSS.
-     - overstress row (start-up bench) and the supply bench's own stress_margin_v row, both at every
-       corner.
+     - overstress row (start-up bench) and supply_overstress (supply bench, with the square wave), both
+       at every corner. The start-up bench meets it at typ and slow_cold; the supply bench misses it at
+       fast_hot on a thin-oxide inverter of VC1, not on VC2 (signoff/pending).
    * - 12
      - A trim code found at a cold enable leaves 4 to 7 mV at the comparator once the chip is hot,
        because a capacitor DAC's step follows the input pair's I/gm while the offset does not.

@@ -28,6 +28,17 @@ def figure(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}")
 
 
+def after_warm_up(raw, figures):
+    """The body of a post script whose figures take the supply and a --start time: prints figures(plot, vdd, start)."""
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--start", type=float, required=True, help="seconds of warm-up left out")
+    args = parser.parse_args()
+    plot = rawfile.read(run_folder() / raw)
+    for name, value in figures(plot, supply(), args.start).items():
+        figure(name, value)
+
+
 def main(body):
     """Run body(); any failure to measure prints why and exits 1, so that no figure stands."""
     try:

@@ -1,7 +1,5 @@
 """Pump-core figures per pulse: edge order and dead times, G1 at the PH1 rise, and the charge of each path."""
 
-import argparse
-
 import numpy as np
 
 from . import common, pulse, rawfile, waveform
@@ -58,14 +56,5 @@ def figures(plot, vdd, start):
     return values
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--start", type=float, required=True, help="seconds of warm-up left out")
-    args = parser.parse_args()
-    plot = rawfile.read(common.run_folder() / "core.raw")
-    for name, value in figures(plot, common.supply(), args.start).items():
-        common.figure(name, value)
-
-
 if __name__ == "__main__":
-    common.main(main)
+    common.main(lambda: common.after_warm_up("core.raw", figures))

@@ -16,7 +16,12 @@ def figures(plot, devices, vdd):
     if len(enable) != 1:
         raise waveform.MeasureError(f"EN rises {len(enable)} times, not once")
     final = waveform.mean(time, vout, time[-1] - WINDOW, time[-1])
-    settle = waveform.settle_time(time, vout, enable[0], WINDOW, final, TOLERANCE)
+    before = waveform.mean(time, vout, time[-1] - 2 * WINDOW, time[-1] - WINDOW)
+    if abs(final - before) > TOLERANCE * abs(final):
+        # Still moving at the end of the record: the settling time is at least the record's length.
+        settle = time[-1] - enable[0]
+    else:
+        settle = waveform.settle_time(time, vout, enable[0], WINDOW, final, TOLERANCE)
 
     calibrating = rawfile.vector(plot, "xdut.cal") > half
     edges = 0

@@ -40,6 +40,15 @@ def test_regulate_counts_a_burst_of_two():
     assert values["limit_cycles"] == 5
 
 
+def test_regulate_reads_a_pump_that_never_skips_over_the_whole_window():
+    plot = regulate_plot(burst=60, gap_cycles=0, cycles=1)
+    plot["vout"] = np.linspace(2.40, 2.30, len(plot["time"]))
+    values = regulate.figures(plot, 1.2, 1e-6)
+    assert values["limit_cycles"] == 0 and values["burst_max"] == 40
+    assert values["vout_mean"] == pytest.approx(2.40 - 0.1 * (1e-6 + 3.2e-6) / 2 / 3.2e-6, abs=2e-3)
+    assert values["window_us"] == pytest.approx(3.2 - 1.0, abs=0.01)
+
+
 def test_regulate_fails_with_too_few_limit_cycles():
     with pytest.raises(waveform.MeasureError):
         regulate.figures(regulate_plot(burst=1, gap_cycles=40, cycles=3), 1.2, 0.0)
@@ -71,6 +80,15 @@ def test_startup_figures_of_a_known_exponential():
     assert values["pump_edges_cal"] == 0
     assert values["stress_margin_v"] == pytest.approx(3.3 - 2.5, abs=1e-3)
     assert worst[0] == "xdut.xm1"
+
+
+def test_startup_still_rising_at_the_end_reports_the_whole_record():
+    devices = [Device("xdut.xm1", "sg13_hv_pmos", {"d": "vout", "g": "0", "s": "vdd", "b": "vdd"})]
+    plot = startup_plot()
+    time = plot["time"]
+    plot["vout"] = np.where(time > 2.4e-6, 2.5 * (1 - np.exp(-(time - 2.4e-6) / 20e-6)), 0.0)
+    values, _ = startup.figures(plot, devices, 1.2)
+    assert values["t_settle_us"] == pytest.approx((time[-1] - 1e-6) * 1e6, rel=1e-3)
 
 
 def test_startup_counts_each_edge_while_calibrating():

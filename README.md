@@ -21,7 +21,30 @@ SPICE, kit models), in ngspice through `signoff sim signoff/gibcts.toml BENCH --
 says otherwise. Nothing is drawn or extracted yet. The full list of what is not met or not built is
 signoff/pending, which CI prints.
 
-RESULTS_TABLE
+All figures are from the schematic. The start-up rows come from `signoff sim signoff/gibcts.toml startup
+--corner typ` and `--corner slow_cold` (fast_hot from the whole run, where ngspice stops); all other rows come
+from the second whole `signoff run signoff/gibcts.toml`. CI repeats every run; signoff/pending says which
+rows are open and why.
+
+| Row | Limit | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Whole circuit regulates from enable (startup.vout_final) | 2.44 to 2.56 V | 2.499 V | 1.02 V at 22 us (start-up stalls) | no value: ngspice stops | met at typ only |
+| Start-up time, 40 uA | at most 20 us | 8.86 us | 15.2 us, to 1.02 V | no value | open |
+| Pump edges during calibration | 0 | 0 | 0 | no value | open at fast_hot |
+| Least stress margin, start-up | at least 0 V | 0.18 V | 0.30 V | no value | open at fast_hot |
+| Least stress margin, supply square wave | at least 0 V | 0.12 V | 0.26 V | -0.09 V | missed at fast_hot |
+| Mean output, 0 and 40 uA (regulate) | 2.44 to 2.56 V | 2.514 / 2.500 V | 2.506 / 2.448 V | 2.520 / 2.507 V | met |
+| Ripple at 40 uA | at most 60 mV | 40 mV | 99 mV | 60.3 mV | missed |
+| Supply square wave, mean shift | at most 15 mV | 1.0 mV | 50 mV | 0.8 mV | missed at slow_cold |
+| Efficiency at 40 uA | at least 45 % | 42.4 % | 31.3 % | 41.1 % | missed |
+| No-load supply current | at most 20 uA | 10.7 uA | | | met |
+| Threshold error after trim, 12 samples, 3 sigma | within 60 mV | +20.8 mV (mean and 3 sigma) | | | met at typ |
+| Logic bench, reset test, flow slack and routing | | 0 failures, 44 cases, 0 unknown, 23.5 / 0.08 ns slack, 0 violations | | | met |
+| Pump core: edge order, least dead time | in order, at least 1 ns | 1.53 ns | 1.68 ns | | met |
+| Pump core: charge back through MP1 / MA / MD | at most 0.2 / 0.5 / 0.5 pC | 0.0003 / 0.17 / 0.01 pC | 0.0002 / 0.21 / 0.10 pC | 0.001 / 1.03 / 0.02 pC | MA missed at fast_hot |
+| Pump core: overhead per pulse | at most 5 pC | | 7.5 pC | 10.3 pC | missed |
+| Sense: trim step, VDD current | 0.6 to 1.5 mV, at most 4 uA | 1.06 mV, 1.4 uA | 0.77 mV, 1.2 uA | 1.29 mV, 1.6 uA | met |
+| Model rows | | | | | not built |
 
 ## Running it
 
@@ -49,4 +72,17 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Bench CPU time
 
-BENCH_TABLE
+Wall time of each run in the second whole sign-off, eight runs at a time on eight cores, one ngspice thread
+each (so close to CPU time). The whole sign-off took 24 minutes: 18 for the benches and 6 for the planted
+fault's rerun of the start-up at typ.
+
+| Bench | Runs | Minutes per run |
+|---|---|---|
+| startup (12 us; 22 us at slow_cold) | 3 | 6 to 8; 22 at slow_cold |
+| regulate, 40 uA (10 us) | 3 | 5 to 7 |
+| regulate, no load (48 us) | 3 | 17 to 18 |
+| supply (10 us) | 3 | 5 to 7 |
+| trim (4.8 us, 12 mismatch samples at typ) | 12 | 1.5 |
+| core (1.5 us) | 3 | 0.3 |
+| sense (3.4 us, three copies) | 3 | 0.8 |
+| logic, reset, flow (Icarus and OpenROAD) | 1 each | under 2 |

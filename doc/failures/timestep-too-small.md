@@ -6,6 +6,9 @@ same start-up ran through but took 24 minutes, which CI cannot afford three time
 failing regulate run showed the old long-channel delay cell's output 0.13 V above VDD, kicked by the clock
 edge.
 
-Fix: the delay cell was redesigned (see the note on the delay chain), and every deck runs with
-`method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11`, which gives each node 100 Gohm to ground
-(25 pA at 2.5 V) and loosens the absolute tolerances. Start-up and regulate then ran to the end at typ.
+Fix, in two steps. The delay cell was redesigned (see the note on the delay chain) and every deck got
+`abstol=1e-11 vntol=5e-5 rshunt=1e11`, which gives each node 100 Gohm to ground (25 pA at 2.5 V) and loosens
+the absolute tolerances; start-up and regulate then ran to the end at typ. At fast_hot three benches still
+stopped (start-up at 6.2 us, regulate at 2.4 us, supply at 9.7 us). Three variants (trapezoidal integration,
+gear with reltol=5e-4, gear with looser charge and time tolerances) all ran the regulate case past its failing
+point; trapezoidal integration, the only one also run on the start-up case, passed that too and is kept.

@@ -21,10 +21,8 @@ SPICE, kit models), in ngspice through `signoff sim signoff/gibcts.toml BENCH --
 says otherwise. Nothing is drawn or extracted yet. The full list of what is not met or not built is
 signoff/pending, which CI prints.
 
-All figures are from the schematic. The start-up rows come from `signoff sim signoff/gibcts.toml startup
---corner typ` and `--corner slow_cold` (fast_hot from the whole run, where ngspice stops); all other rows come
-from the second whole `signoff run signoff/gibcts.toml`. CI repeats every run; signoff/pending says which
-rows are open and why.
+All figures are from the schematic, in the whole `signoff run signoff/gibcts.toml` that `bash .ci/run` made
+on a fresh clone of this version (SIGNOFF OPEN). signoff/pending says which rows are open and why.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -72,16 +70,16 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Bench CPU time
 
-Wall time of each run in the second whole sign-off, eight runs at a time on eight cores, one ngspice thread
-each (so close to CPU time). The whole sign-off took 24 minutes: 18 for the benches and 6 for the planted
-fault's rerun of the start-up at typ.
+Wall time of each run in that sign-off, eight runs at a time on eight cores with one ngspice thread each, so
+close to its CPU time. The sign-off took 1598 s (27 minutes); its longest run is the start-up at slow_cold.
+The planted fault's rerun of the start-up at typ took 4 minutes of that.
 
 | Bench | Runs | Minutes per run |
 |---|---|---|
-| startup (12 us; 22 us at slow_cold) | 3 | 6 to 8; 22 at slow_cold |
+| startup (12 us; 22 us at slow_cold) | 3 | 5 to 11; 23 at slow_cold |
 | regulate, 40 uA (10 us) | 3 | 5 to 7 |
-| regulate, no load (48 us) | 3 | 17 to 18 |
-| supply (10 us) | 3 | 5 to 7 |
+| regulate, no load (48 us) | 3 | 17 to 19 |
+| supply (10 us) | 3 | 5 to 8 |
 | trim (4.8 us, 12 mismatch samples at typ) | 12 | 1.5 |
 | core (1.5 us) | 3 | 0.3 |
 | sense (3.4 us, three copies) | 3 | 0.8 |

@@ -34,7 +34,6 @@ csclk sclk 0 10f
 
 .control
 set num_threads=1
-option method=trap reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
 tran 0.2n 1.5u
 let g1 = v(xcts.g1)
 let g2 = v(xout.g2)

@@ -35,7 +35,7 @@ cready ready 0 10f
 .tran 0.2n {tstop}
 
 .control
-option method=trap reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
+set num_threads=1
 run
 write regulate.raw v(vout) v(xdut.ph2) i(vsup) i(vload)
 .endc

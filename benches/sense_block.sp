@@ -48,7 +48,7 @@ cpump_down pump_down 0 23f
 .tran 0.2n 3.4u
 
 .control
-option method=trap reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
+set num_threads=1
 run
 let half = v(vdd)[0] / 2
 meas tran fall_zero when v(pump_zero)=$&half fall=1 td=150n

@@ -35,6 +35,9 @@ cready ready 0 10f
 .tran 0.5n {tstop} uic
 
 .control
+set num_threads=1
+* Gear integration here: trapezoidal integration, which the other benches use, stopped this bench at every
+* corner with "timestep too small".
 option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
 run
 write startup.raw

@@ -36,7 +36,7 @@ xmsink vout bias 0 0 sg13_hv_nmos w=20u l=4u ng=4 m=1
 .tran 0.2n 10u
 
 .control
-option method=trap reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
+set num_threads=1
 run
 write supply.raw
 .endc

@@ -37,7 +37,7 @@ cready ready 0 10f
 .tran 0.2n 4.8u
 
 .control
-option method=trap reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
+set num_threads=1
 run
 write trim.raw v(vout) v(ready) v(cmpclk) v(pump)
 let code = (v(t4) gt v(vdd)/2)*16 + (v(t3) gt v(vdd)/2)*8 + (v(t2) gt v(vdd)/2)*4 + (v(t1) gt v(vdd)/2)*2 + (v(t0) gt v(vdd)/2)

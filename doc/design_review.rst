@@ -115,7 +115,7 @@ Second review
        because a capacitor DAC's step follows the input pair's I/gm while the offset does not.
      - medium
      - The trim step is measured at each corner so that its drift is known and budgeted.
-     - The sense bench prints the trim step at every corner (0.77 to 1.29 mV in hand runs). A bench that calibrates at one extreme and
+     - The sense bench prints the trim step at every corner (0.77 to 1.29 mV in the CI sign-off, slow_cold to fast_hot). A bench that calibrates at one extreme and
        measures at the other is not built yet and is listed as pending.
    * - 13
      - The trim bench's threshold error leaves out the mean's offset above the threshold (about half

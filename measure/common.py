@@ -1,5 +1,6 @@
 """What every post-simulation script of the benches shares: the run folder, the raw file and the printing."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -30,7 +31,6 @@ def figure(name, value, digits=6):
 
 def after_warm_up(raw, figures):
     """The body of a post script whose figures take the supply and a --start time: prints figures(plot, vdd, start)."""
-    import argparse
     parser = argparse.ArgumentParser()
     parser.add_argument("--start", type=float, required=True, help="seconds of warm-up left out")
     args = parser.parse_args()

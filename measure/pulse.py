@@ -56,24 +56,13 @@ def charge(time, current, start, stop, part="net"):
     part picks the signed integral (net), the positive part (forward), the negative part as a positive
     number (back) or the integral of the magnitude.
     """
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
-        raise waveform.MeasureError("time and current must be one-dimensional and of one length, two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise waveform.MeasureError("a sample is not finite")
-    if np.any(np.diff(time) < 0):
-        raise waveform.MeasureError("time does not rise")
     if part not in PARTS:
         raise waveform.MeasureError(f"part is one of {', '.join(PARTS)}, not {part}")
-    if not time[0] <= start < stop <= time[-1]:
-        raise waveform.MeasureError(f"the window {start:g} to {stop:g} s is not inside the record {time[0]:g} to {time[-1]:g} s")
-    inner = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inner], [stop]))
-    i = np.concatenate(([np.interp(start, time, current)], current[inner], [np.interp(stop, time, current)]))
+    t, i = waveform.window(time, current, start, stop)
     if part != "net":
         # Split each step that changes sign at its zero, so that the clipped trapezoids stay exact on coarse steps.
         turn = np.nonzero(i[:-1] * i[1:] < 0)[0]
         zero = t[turn] + i[turn] / (i[turn] - i[turn + 1]) * (t[turn + 1] - t[turn])
         t, i = np.insert(t, turn + 1, zero), np.insert(i, turn + 1, 0.0)
         i = {"forward": np.maximum(i, 0), "back": np.maximum(-i, 0), "magnitude": np.abs(i)}[part]
-    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2)
+    return waveform.integral(t, i)

@@ -33,15 +33,25 @@ def crossings(time, values, level, direction):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def mean(time, values, start, stop):
-    """Time average over [start, stop], by the trapezoid rule on the samples and the interpolated ends."""
+def window(time, values, start, stop):
+    """The samples inside [start, stop] with the values at both ends interpolated."""
     time, values = _check(time, values)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the record {time[0]:g} to {time[-1]:g} s")
     inner = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inner], [stop]))
     v = np.concatenate(([np.interp(start, time, values)], values[inner], [np.interp(stop, time, values)]))
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+    return t, v
+
+
+def integral(t, v):
+    """Trapezoid rule."""
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def mean(time, values, start, stop):
+    """Time average over [start, stop], by the trapezoid rule on the samples and the interpolated ends."""
+    return integral(*window(time, values, start, stop)) / (stop - start)
 
 
 def peak_to_peak(time, values, start, stop):

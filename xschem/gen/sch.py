@@ -1,5 +1,7 @@
 """Places hand-listed devices on a grid and labels every pin, for the leaf schematics that say so."""
+
 import sys
+from pathlib import Path
 
 PINS = {
     "sg13_lv_nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
@@ -17,6 +19,15 @@ DEFAULT = {
     "rhigh": "model=rhigh spiceprefix=X m=1",
     "cap_cmim": "model=cap_cmim spiceprefix=X m=1",
 }
+
+
+# The schematics go beside this folder unless a folder is given.
+OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).parents[1])
+
+
+def dev(kind, name, params, **nets):
+    """One device: (kind, name, parameters, {pin: net})."""
+    return (kind, name, params, nets)
 
 
 def write(path, pins, devices, notes, source):

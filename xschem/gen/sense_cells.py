@@ -4,15 +4,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from sch import write
+from sch import OUT, dev, write
 
-OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).parents[1])
 SIZES = {"CTOPW": "36.5u", "CBOTW": "50u", "CINW": "10u", "TAILW": "0.3u", "TAILL": "2u", "VARL": "0.18u"}
 N, P, R, C = "sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim"
-
-
-def dev(kind, name, params, **nets):
-    return (kind, name, params, nets)
 
 
 def nand(prefix, a, b, y, vdd="VDD", vss="VSS", wn="0.5u", wp="0.5u"):

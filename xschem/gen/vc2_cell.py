@@ -4,14 +4,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from sch import write
+from sch import OUT, dev, write
 
-OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).parents[1])
 LN, LP, HN, HP, C = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"
-
-
-def dev(kind, name, params, **nets):
-    return (kind, name, params, nets)
 
 
 PINS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "ON2"), ("iopin", "VH"), ("opin", "G2")]

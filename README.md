@@ -38,10 +38,10 @@ on a fresh clone of this version (SIGNOFF OPEN). signoff/pending says which rows
 | No-load supply current | at most 20 uA | 10.7 uA | | | met |
 | Threshold error after trim, 12 samples, 3 sigma | within 60 mV | +20.8 mV (mean and 3 sigma) | | | met at typ |
 | Logic bench, reset test, flow slack and routing | | 0 failures, 44 cases, 0 unknown, 23.5 / 0.08 ns slack, 0 violations | | | met |
-| Pump core: edge order, least dead time | in order, at least 1 ns | 1.53 ns | 1.68 ns | | met |
-| Pump core: charge back through MP1 / MA / MD | at most 0.2 / 0.5 / 0.5 pC | 0.0003 / 0.17 / 0.01 pC | 0.0002 / 0.21 / 0.10 pC | 0.001 / 1.03 / 0.02 pC | MA missed at fast_hot |
-| Pump core: overhead per pulse | at most 5 pC | | 7.5 pC | 10.3 pC | missed |
-| Sense: trim step, VDD current | 0.6 to 1.5 mV, at most 4 uA | 1.06 mV, 1.4 uA | 0.77 mV, 1.2 uA | 1.29 mV, 1.6 uA | met |
+| Pump core: edge order, least dead time | in order, at least 1 ns | 1.53 ns | 1.68 ns | 1.56 ns | met |
+| Pump core: charge back through MP1 / MA / MD | at most 0.2 / 0.5 / 0.5 pC | 0.0005 / 0.34 / 0.012 pC | 0.0002 / 0.17 / 0.10 pC | 0.001 / 1.03 / 0.024 pC | MA missed at fast_hot |
+| Pump core: overhead per pulse | at most 5 pC | 8.2 pC | 7.5 pC | 10.3 pC | missed |
+| Sense: trim step, VDD current | 0.6 to 1.5 mV, at most 4 uA | 1.03 mV, 1.4 uA | 0.77 mV, 1.2 uA | 1.29 mV, 1.6 uA | met |
 | Model rows | | | | | not built |
 
 ## Running it

@@ -1,11 +1,12 @@
 # A delay chain of kit cells made the clock generator the costliest block to simulate
 
 The first clock generator made its steps from 19 kit delay cells (eight transistors each). A 3 us pump run
-took 7.8 minutes against 20 s for the pump with ideal clocks, and the delay cells drew about 2 uA per
+took 7.8 minutes against 20 s for the pump with ideal clocks (hand runs at typ in a scratch bench that
+is not kept), and the delay cells drew about 2 uA per
 nanosecond of delay at full pumping.
 
 Fix: one leaf delay cell of two long-channel inverters (L = 2 um) per step. It gives 2.9 ns at typ and
-within 10 % at the other corners, because the long devices vary less, and draws about 0.5 uA per inverter at
+within 10 % at the other corners (hand run of three cells in series at the three corners), because the long devices vary less, and draws about 0.5 uA per inverter at
 20 MHz.
 
 The long-channel cell then failed the stress check: the fast clock edge coupled through the first stage's

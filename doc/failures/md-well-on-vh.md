@@ -5,4 +5,4 @@ junction of MD to its well conducted and 1.8 pC flowed back from VOUT in each pu
 (pump-core bench, slow_cold, schematic).
 
 Fix: MD has its own well selector between VA and VOUT again, VH got a larger capacitor (6 pF) and a wider
-switch from VOUT. The backward charge through MD fell to 0.13 pC at slow_cold.
+switch from VOUT. The backward charge through MD fell to 0.10 pC at slow_cold (pump-core bench in the CI sign-off).

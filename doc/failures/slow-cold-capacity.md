@@ -2,7 +2,7 @@
 
 At slow_cold the regulate bench at 40 uA pumps every cycle and VOUT still falls (supply bench: 2.41 V mean
 over 3 us), and start-up from a discharged output reaches only 0.97 V in 12 us (schematic, first full
-sign-off run). The pump-core bench gives 2.2 pC per pulse after a skip into 2.50 V, against 2.05 pC per cycle
+sign-off run). The pump-core bench in the CI sign-off gives 2.28 pC per pulse after a skip into 2.50 V, against 2.05 pC per cycle
 that 41 uA needs, and back-to-back pulses give less because V1 does not recover.
 
 Cause, from the pump-core waveforms: MP1 gets only VDD of gate drive (1.08 V against a 0.78 V threshold), so

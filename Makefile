@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 SPICE    := $(wildcard spice/*.spice)
 export TMPDIR := /tmp
 
-.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test
+.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout-rules
 
 all: netlists rtl saves
 
@@ -53,8 +53,12 @@ reset-test: rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
 	iverilog -g2012 -Wall -o build/rtl/trim_sar_reset_tb.vvp rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
 	vvp -n build/rtl/trim_sar_reset_tb.vvp
 
+# LU.b and the wide-line spacing of the drawn pump core, printed as name = number
+layout-rules:
+	python3 -m measure.layout_rules build/gds/pump_core.gds --cell pump_core
+
 python-setup:
-	python3 -m pip install -q --disable-pip-version-check pytest numpy
+	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout
 
 test: python-setup
 	python3 -m pytest -q tests

@@ -22,12 +22,11 @@ METALS = {
     "TopMetal2": (134, 0),
 }
 
-# LATCH-UP
+# RULES
 # LU.b (SG13G2 layout rules, section 7.2): N+Activ inside PWell within 20 um of a pSD-PWell tie
 TIE_REACH = 20.0
 DISC_SIDES = 128
 
-# WIDE-LINE SPACING
 # Rule, layer, line wider than, parallel run above, least space (um): M1.e, M1.f, Mn.e, Mn.f (sections 5.16
 # and 5.17) and TM2.bR (section 5.25). A layer's narrowest threshold comes first.
 WIDE_RULES = [("M1.e", "Metal1", 0.3, 1.0, 0.22), ("M1.f", "Metal1", 10.0, 10.0, 0.6)]
@@ -44,6 +43,8 @@ Violation = namedtuple("Violation", "rule x y measured required")  # x, y, measu
 class LayoutError(Exception):
     pass
 
+
+# READING
 
 def load(path, cell_name=None):
     path = Path(path)
@@ -85,15 +86,18 @@ def disc(radius):
 
 
 def beyond(area, ties, radius):
-    return area - ties.minkowski_sum(disc(radius))
+    """The part of the area farther than radius (database units) from every tie."""
+    near = ties & db.Region(area.bbox().enlarged(radius))
+    return area - near.minkowski_sum(disc(radius))
 
 
-def farthest(area, ties):
+def farthest(area, ties, start):
     """Distance in database units from the point of the area farthest from every tie to its nearest tie."""
-    box = area.bbox()
-    bound = min(math.hypot((box + tie.bbox()).width(), (box + tie.bbox()).height()) for tie in ties.each())
-    low, high = 0, 2 * math.ceil(bound)
-    near = ties.interacting(db.Region(box.enlarged(high)))
+    low, high = 0, start
+    while not beyond(area, ties, high).is_empty():
+        low, high = high, 2 * high
+
+    near = ties & db.Region(area.bbox().enlarged(high))
     while high - low > 1:
         middle = (low + high) // 2
         if beyond(area, near, middle).is_empty():
@@ -106,6 +110,7 @@ def farthest(area, ties):
 def lu_b(layout, cell):
     """LU.b violations, the number of N+ areas examined and the worst distance (um) of any of them."""
     dbu = layout.dbu
+    reach = round(TIE_REACH / dbu)
     activ = region(layout, cell, ACTIV)
     psd = region(layout, cell, PSD)
     wells = region(layout, cell, NWELL) + region(layout, cell, PWELL_BLOCK)
@@ -116,11 +121,10 @@ def lu_b(layout, cell):
     violations, worst = [], 0.0
     for polygon in areas:
         area = db.Region(polygon)
-        distance = farthest(area, ties) * dbu if not ties.is_empty() else math.inf
+        distance = farthest(area, ties, reach) * dbu if not ties.is_empty() else math.inf
         worst = max(worst, distance)
-        outside = beyond(area, ties, round(TIE_REACH / dbu))
-        if not outside.is_empty():
-            center = outside.bbox().center()
+        if distance > TIE_REACH:
+            center = beyond(area, ties, reach).bbox().center()
             violations.append(Violation("LU.b", center.x * dbu, center.y * dbu, distance, TIE_REACH))
     return violations, len(areas), worst
 
@@ -154,6 +158,8 @@ def wide_spacing(layout, cell):
             violations.append(Violation(rule, center.x * dbu, center.y * dbu, pair.distance() * dbu, space))
     return violations, lines
 
+
+# COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a drawn layout")

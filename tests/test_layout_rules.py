@@ -9,7 +9,15 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import layout_rules
-from measure.layout_rules import ACTIV, METALS, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK
+
+# Written out from the kit's layer table rather than taken from the module, so that a wrong number there fails
+ACTIV = (1, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "TopMetal2": (134, 0)}
 
 
 def write(tmp_path, shapes, tops=("top",)):

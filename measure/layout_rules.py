@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 # LAYERS
-# GDS layer and datatype, as in the kit's KLayout layer properties (sg13g2.lyp)
+# GDS layer and datatype, as in the kit's KLayout layer table
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -65,6 +66,16 @@ def load(path, cell_name=None):
     if len(tops) != 1:
         raise LayoutError(f"{path}: {len(tops)} top cells, name one with --cell")
     return layout, tops[0]
+
+
+def match_netlist(path, cell):
+    """Fail unless the SPICE netlist defines a subcircuit of the layout cell's name."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise LayoutError(f"{path}: {error}") from None
+    if not re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s", text, re.IGNORECASE | re.MULTILINE):
+        raise LayoutError(f"{path}: no subcircuit {cell.name}, so the layout is not this netlist's cell")
 
 
 def region(layout, cell, layer):
@@ -141,8 +152,8 @@ def wide_spacing(layout, cell):
         wide = metal.sized(-half).sized(half)
         lines.setdefault(layer, len(list(wide.each_merged())))
 
-        # Shielding stays off: the wide lines lie on the metal itself, and their coincident edges would hide
-        # every pair (the kit's deck, run with it on, passes two 1 um Metal1 lines 0.21 um apart).
+        # Shielding is turned off because the wide lines lie on the metal itself, and their coincident edges
+        # would hide every pair. The kit's deck keeps it on and passes two 1 um Metal1 lines 0.21 um apart.
         pairs = metal.separation_check(wide, round(space / dbu), metrics=db.Metrics.Euclidian,
                                        min_projection=round(run / dbu) + 1, shielded=False)
 
@@ -165,9 +176,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-line spacing of a drawn layout")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell, when the file holds more than one")
+    parser.add_argument("--netlist", help="netlist under sign-off, which must define the same cell")
     args = parser.parse_args(argv)
     try:
         layout, cell = load(args.gds, args.cell)
+        if args.netlist:
+            match_netlist(args.netlist, cell)
     except LayoutError as error:
         print(f"layout rules: {error}", file=sys.stderr)
         return 1

@@ -188,3 +188,13 @@ def test_a_missing_or_ambiguous_top_cell_fails(tmp_path):
     two = write(tmp_path, metal("Metal1", (0, 0, 1, 5)), tops=("first", "second"))
     assert layout_rules.main([str(two)]) != 0
     assert layout_rules.main([str(two), "--cell", "second"]) == 0
+
+
+def test_the_netlist_must_define_the_layout_cell(tmp_path):
+    path = write(tmp_path, metal("Metal1", (0, 0, 1, 5)))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt other a b\n.ends other\n.SUBCKT Top VDD VSS\n.ends top\n")
+    assert layout_rules.main([str(path), "--netlist", str(netlist)]) == 0
+    netlist.write_text("* cells\n.subckt top_buffer a b\n.ends\n")
+    assert layout_rules.main([str(path), "--netlist", str(netlist)]) != 0
+    assert layout_rules.main([str(path), "--netlist", str(tmp_path / "none.spice")]) != 0

@@ -51,6 +51,9 @@ Two commands do all set-up and work on a fresh machine:
     make signoff     # installs what is missing, builds from source, runs `signoff run signoff/gibcts.toml`
     make test        # the measurement code's tests (pytest)
 
+`make layout-rules` measures LU.b and the wide-line spacing of the drawn pump core (build/gds/pump_core.gds)
+with our own script, apart from the kit's DRC deck.
+
 `bash .ci/run` is what CI runs: set-up, `make test`, a clean build and the whole sign-off, then the pending
 list. The project needs the `signoff` command (`signoff help`). Only SIGNOFF PASS, its last line, is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -63,7 +66,7 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | spice/ | hand-written blocks (clkgen, cts_stage, out_stage, sense, trim_logic) and the gibcts top |
 | rtl/, tb/ | trim_sar.sv and its Icarus benches |
 | benches/ | plain ngspice decks |
-| measure/ | Python measurement code for the benches' post scripts |
+| measure/ | Python measurement code for the benches' post scripts, and the layout rule check |
 | flow/ | the OpenROAD run of trim_sar |
 | signoff/ | the locked limits, our configuration and the pending list |
 | doc/ | design review and design failure notes |

@@ -4,7 +4,7 @@
 
 * SWITCHES
 * MA gets 2 VDD of drive in phase B from G2 at VSS; 80 um shares C1 into CA within about 5 ns at slow_cold.
-xma VA G2 V1 WA sg13_hv_pmos w=80u l=0.5u ng=8
+xma VA G2 V1 WA sg13_hv_pmos w=30u l=0.5u ng=3
 xwa V1 VA WA well_select
 * MD's gate is V1, low while VA is high.
 xmd VOUT V1 VA WD sg13_hv_pmos w=100u l=0.5u ng=10
@@ -17,14 +17,18 @@ xms VOUT VOUT VA WD sg13_hv_pmos w=20u l=0.5u ng=4
 * VH takes VA through a switch gated by V1 (low in phase A) and VOUT through one gated by VA (low in
 * phase B), so it follows the larger node without a threshold of loss. It is precharged from VDD while VOUT
 * is below VDD.
-xvha VH V1 VA VH sg13_hv_pmos w=20u l=0.5u ng=4
+* xvha's VA end rises above VH at each PH2 rise, so its well sits on the larger of the two.
+xvha VH V1 VA WH sg13_hv_pmos w=40u l=0.5u ng=8
+xwh VA VH WH well_select
 xvhb VH VA VOUT VH sg13_hv_pmos w=40u l=0.5u ng=8
 xvhp VH VOUT VDD VH sg13_hv_pmos w=2u l=0.5u ng=1
-* 6 pF: the charge of G2 in one rise (about 1 pC) moves VH by less than 0.2 V
+* 6 pF: the charge of G2 in one rise (about 0.5 pC) moves VH by less than 0.1 V
 xch VH VSS cap_cmim w=63u l=63u
 
 * GATE CONTROL
-xvc2 VDD VSS ON2 VH G2 vc2
+* pf ties G2 to VA's peak in phase A, when VH still lags VA, so MA cannot conduct back into V1.
+xvc2 VDD VSS ON2 PH2 VH G2 vc2
+xpf G2 V1 VA WH sg13_hv_pmos w=60u l=0.5u ng=12
 
 * FLYING CAPACITOR
 * 10 pF in two 5 pF units; bottom plates on the driver.

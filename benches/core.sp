@@ -18,9 +18,13 @@ vrun run 0 pwl(0 0 1.53u 0 1.531u {vdd})
 bpump pump 0 v = max(v(skip), v(run))
 vready ready 0 {vdd}
 
-xclkgen vdd 0 clk ready pump ph1 ph2 off1 on2 cmpclk sclk clkgen
-xcts vdd 0 ph1 off1 v1 cts_stage
-xout vdd 0 v1 ph2 on2 va vout out_stage
+* Each block on its own meter
+vclock_meter vdd vdd_clock 0
+vcts_meter vdd vdd_cts 0
+vout_meter vdd vdd_out 0
+xclkgen vdd_clock 0 clk ready pump ph1 ph2 off1 on2 cmpclk sclk clkgen
+xcts vdd_cts 0 ph1 off1 v1 cts_stage
+xout vdd_out 0 v1 ph2 on2 va vout out_stage
 
 * OUTPUT
 * VOUT is held at its regulated value through 20 ohm, so every pulse meets the same output.
@@ -39,7 +43,8 @@ xreplica replica_gate replica_gate replica_source replica_source sg13_hv_pmos w=
 .ic v(v1)={vdd} v(va)=2.5 v(xout.vh)=2.5
 
 .save v(vdd) v(ph1) v(ph2) v(xcts.g1) v(xout.g2) v(v1) v(va) v(vout) v(xout.vh) v(xcts.xvc1.z) v(xout.xvc2.g2b)
-.save i(vsup) i(vout_source) v(replica_gate)
+.save i(vsup) i(vout_source) v(replica_gate) i(vclock_meter) i(vcts_meter) i(vout_meter)
+.save @n.xout.xpf.nsg13_hv_pmos[ids]
 .save @n.xcts.xmp1.nsg13_hv_pmos[ids] @n.xout.xma.nsg13_hv_pmos[ids] @n.xout.xmd.nsg13_hv_pmos[ids]
 .save @n.xout.xvc2.xpa.nsg13_hv_pmos[ids] @n.xout.xvc2.xpb.nsg13_hv_pmos[ids]
 .save @n.xcts.xvc1.xpup.nsg13_hv_pmos[ids] @n.xcts.xvc1.xpcl.nsg13_hv_pmos[ids]
@@ -66,7 +71,9 @@ xreplica replica_gate replica_gate replica_source replica_source sg13_hv_pmos w=
 
 .control
 set num_threads=1
-tran 0.2n 2.5u
+* Steps of at most 50 ps: with 0.2 ns steps the phase driver's three stages switched within two steps and
+* the next step failed to converge ("timestep too small") at some sizes of the output stage.
+tran 0.2n 2.5u 0 0.05n
 let g1 = v(xcts.g1)
 let g2 = v(xout.g2)
 let vh = v(xout.vh)
@@ -75,6 +82,7 @@ let z = v(xcts.xvc1.z)
 * The kit's PSP reports ids as a magnitude, so the direction comes from the terminal voltages.
 let mp1_current = @n.xcts.xmp1.nsg13_hv_pmos[ids] * ((v(vdd) gt v(v1)) - (v(vdd) lt v(v1)))
 let ma_current = @n.xout.xma.nsg13_hv_pmos[ids] * ((v(v1) gt v(va)) - (v(v1) lt v(va)))
+let pf_current = @n.xout.xpf.nsg13_hv_pmos[ids] * ((v(va) gt g2) - (v(va) lt g2))
 let md_current = @n.xout.xmd.nsg13_hv_pmos[ids] * ((v(va) gt v(vout)) - (v(va) lt v(vout)))
 * What VC2 takes from VH, and VC1 from V1, through the PMOS whose sources sit on those rails
 let vc2_current = @n.xout.xvc2.xpa.nsg13_hv_pmos[ids] * ((vh gt g2) - (vh lt g2))
@@ -110,5 +118,5 @@ let ph2 = v(ph2)
 let v1 = v(v1)
 let va = v(va)
 let vout = v(vout)
-write core.raw vdd threshold ph1 ph2 g1 g2 v1 va vout vh mp1_current ma_current md_current vc2_current vc1_current well_current i(vsup) i(vout_source)
+write core.raw vdd threshold ph1 ph2 g1 g2 v1 va vout vh mp1_current ma_current md_current vc2_current vc1_current well_current i(vsup) i(vout_source) i(vclock_meter) i(vcts_meter) i(vout_meter) pf_current
 .endc

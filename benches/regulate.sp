@@ -10,6 +10,9 @@ gibcts regulation from initial conditions near 2.50 V, load {iload}
 * SUPPLY AND INPUTS
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 0.5
+* The host rail's own decoupling, 1 nF, without which the 0.5 ohm leaves vdd a picosecond pole that
+* stops the integration.
+cdecouple vdd 0 1n
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclk clk_source clk 50
 ven en_source 0 pwl(0 0 100n 0 101n {vdd})

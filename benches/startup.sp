@@ -10,6 +10,9 @@ gibcts start-up from enable with every node discharged, 40 uA load
 * SUPPLY AND INPUTS
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 0.5
+* The host rail's own decoupling, 1 nF, without which the 0.5 ohm leaves vdd a picosecond pole that
+* stops the integration.
+cdecouple vdd 0 1n
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclk clk_source clk 50
 ven en_source 0 pwl(0 0 200n 0 201n {vdd})
@@ -38,7 +41,7 @@ cready ready 0 10f
 set num_threads=1
 * Gear integration here: trapezoidal integration, which the other benches use, stopped this bench at every
 * corner with "timestep too small".
-option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
+option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11 trtol=2
 run
 write startup.raw
 .endc

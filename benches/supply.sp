@@ -11,6 +11,9 @@ vclean supply_clean 0 {vdd}
 vsquare supply_square supply_clean pulse(0 0.1 6u 10n 10n 490n 1u)
 voffset supply_offset supply_square pwl(0 0 6u 0 6.01u -0.05)
 rsup supply_offset vdd 0.5
+* The host rail's own decoupling, 1 nF, without which the 0.5 ohm leaves vdd a picosecond pole that
+* stops the integration.
+cdecouple vdd 0 1n
 
 * INPUTS
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)

@@ -126,3 +126,94 @@ Second review
        mean-to-threshold offset of the regulate bench at the same corner.
      - Not built yet: signoff runs each bench alone and shares no figures between them, so the offset
        must come from the model's projection. Listed as pending.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit, regulating at typ, was reviewed from its netlists and from pump-core runs with
+every block on its own supply meter. The figures in the failing cases are from that circuit; the fixes and
+their figures are described in the notes under doc/failures/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - VC2 drew 1.85 to 2.00 pC per pulse from VH, at three times VDD cost, against 0.34 to 0.53 pC of
+       MA gate charge: 54 to 69 % of the overhead.
+     - critical
+     - VC2 rebuilt: G2B is pulled low only in a window from ON2's fall to PH2's rise, no kick capacitor
+       on G2, a PMOS pf ties G2 to VA in phase A, MA cut from 80 to 30 um.
+     - core bench rows core_vc2_draw (at most 0.6 pC) and core_vc1_draw (at most 0.4 pC), parts of the
+       core_overhead budget (5 pC), at every corner.
+   * - 2
+     - The same draw, not MP1, limited slow_cold capacity; the failure note named the wrong cause.
+     - critical
+     - As 1, and MP1 cut from 200 to 120 um; the note was corrected.
+     - core bench prints capacity_ua with a pulse every cycle into 2.50 V (row
+       core_capacity_schematic, and core_capacity on the extracted core).
+   * - 3
+     - VH lagged VA's peak, so MA conducted backwards from PH2's rise until PH1 fell (1.03 pC at
+       fast_hot).
+     - high
+     - pf pulls G2 to VA as soon as VA passes V1 by a threshold; a 37 fF capacitor from PH2 lifts G2
+       as PH2 rises.
+     - core_backflow_ma and core_edge_order at every corner.
+   * - 4
+     - xvha forward-biased its own well on every pulse (0.27 pC at fast_hot); core_well summed only MP1,
+       MA and MD.
+     - high
+     - xvha's well on a selector of VA and VH; core_well sums every high-voltage PMOS of the core.
+     - core_well at every corner. With the well moved back onto VH the meter reads 0.045 pC at
+       fast_hot against 2.4e-5 pC.
+   * - 5
+     - The edge-order check took G2 off at VOUT less VDD, 2.2 to 3.2 ns before PH2 rose, and passed a
+       sequence that was out of order.
+     - high
+     - Each switch edge is taken where its source-gate voltage crosses the HV PMOS threshold, found
+       at each corner on a copy of MA in the bench.
+     - core_edge_order and core_dead_time; a test waveform with MA on at PH2's rise fails the row.
+   * - 6
+     - The core bench counted MD's forward charge as delivered; overhead read 1.0 pC low at slow_cold.
+     - high
+     - Delivered charge is the net charge into the output source.
+     - core bench q_delivered_pc and q_overhead_pc; capacity_ua.
+   * - 7
+     - VC1's thin-oxide kick inverter was pushed to -0.24 V; supply bench margin -0.09 V at fast_hot.
+     - medium
+     - The pull-up and boost capacitor shrank with MP1 and the inverter is four times wider.
+     - supply_overstress at every corner.
+   * - 8
+     - At fast and hot with 1.08 V the whole circuit missed its main function (2.409 V mean), with MD
+       conducting backwards through phase B.
+     - high
+     - Not yet run on the new core.
+     - crossings, in signoff/pending.
+   * - 9
+     - Re-enable with a charged output drops it to 1.835 V because calibration repeats with the pump
+       off; back within 2 % after 3.45 us.
+     - medium
+     - Not changed yet.
+     - re-enable, in signoff/pending; the dip is stated in the README.
+   * - 10
+     - Whole-circuit runs stopped with "timestep too small" at fast_hot, and the slow_cold start-up
+       parked at 1.02 V.
+     - high
+     - The stall was VC2 (see 1). The step failures come from steps that jump over the phase drivers'
+       edges; the benches tighten the step control (trtol) and the core bench has a 50 ps step limit.
+     - Every bench must run to its end at every corner: a run with no value fails its row.
+   * - 11
+     - The loop never gave a single pulse: the pulse gate acted on the previous cycle's decision.
+     - critical
+     - The gate latch closes after the comparator has decided.
+     - clkgen bench rows and burst_max at every corner.
+   * - 12
+     - The README did not list the tools and variables, hid thin margins and the lower trim threshold.
+     - low
+     - README rewritten for a new user.
+     - Read on a fresh clone by the CI run.

@@ -3,9 +3,9 @@
 .subckt cts_stage VDD VSS PH1 OFF1 V1
 
 * TRANSFER SWITCH
-* Wide because its gate gets only VDD: at slow_cold that is 0.3 V over threshold, and V1 must recover
-* from its dip within phase A.
-xmp1 V1 G1 VDD W1 sg13_hv_pmos w=200u l=0.5u ng=20
+* Its gate gets only VDD, 0.3 V over threshold at slow_cold, and V1 must recover within phase A. Wider than
+* 120 um buys little capacity and costs VC1 charge from V1.
+xmp1 V1 G1 VDD W1 sg13_hv_pmos w=120u l=0.5u ng=12
 xwell VDD V1 W1 well_select
 
 * GATE CONTROL

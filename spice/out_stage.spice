@@ -3,8 +3,9 @@
 .subckt out_stage VDD VSS V1 PH2 ON2 VA VOUT
 
 * SWITCHES
-* MA gets 2 VDD of drive in phase B from G2 at VSS; 80 um shares C1 into CA within about 5 ns at slow_cold.
-xma VA G2 V1 WA sg13_hv_pmos w=30u l=0.5u ng=3
+* MA gets 2 VDD of drive in phase B from G2 at VSS. Its gate charge comes from VA at three times VDD cost,
+* and 20 um still shares C1 into CA within phase B at slow_cold.
+xma VA G2 V1 WA sg13_hv_pmos w=20u l=0.5u ng=2
 xwa V1 VA WA well_select
 * MD's gate is V1, low while VA is high.
 xmd VOUT V1 VA WD sg13_hv_pmos w=100u l=0.5u ng=10
@@ -28,7 +29,7 @@ xch VH VSS cap_cmim w=63u l=63u
 * GATE CONTROL
 * pf ties G2 to VA's peak in phase A, when VH still lags VA, so MA cannot conduct back into V1.
 xvc2 VDD VSS ON2 PH2 VH G2 vc2
-xpf G2 V1 VA WH sg13_hv_pmos w=60u l=0.5u ng=12
+xpf G2 V1 VA WH sg13_hv_pmos w=40u l=0.5u ng=8
 
 * FLYING CAPACITOR
 * 10 pF in two 5 pF units; bottom plates on the driver.

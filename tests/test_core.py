@@ -21,7 +21,8 @@ TIMING = (-3, 0, 3, 5, 20, 23, 27, 30)
 # Each switch meter carries 1 mA for 2 ns forward and 0.5 mA for 1 ns back, times its scale
 SCALES = {"mp1_current": 1, "ma_current": 2, "md_current": 3}
 # Other meters: one square a pulse, in mA for ns
-SQUARES = {"i(vout_source)": (2.0, 1.5), "vc2_current": (0.5, 1.0), "vc1_current": (0.3, 1.0)}
+SQUARES = {"i(vout_source)": (2.0, 1.5), "vc2_current": (0.5, 1.0), "vc1_current": (0.3, 1.0), "pf_current": (0.2, 1.0),
+           "i(vclock_meter)": (4.0, 1.0), "i(vcts_meter)": (1.0, 2.0)}
 
 
 def ramp(moment, level, before, after, width=0.2 * NS):
@@ -74,7 +75,8 @@ def test_known_pulses_give_known_figures():
     assert values["dead_time_min_ns"] == pytest.approx(2.0, abs=1e-6)
     assert values["g1_at_ph1_rise"] == pytest.approx(1.0, abs=1e-9)
     expected = {"q_back_mp1_pc": 0.5, "q_back_ma_pc": 1.0, "q_back_md_pc": 1.5, "q_forward_md_pc": 6.0,
-                "q_delivered_pc": 3.0, "q_supply_pc": 7.5, "q_vc2_vh_pc": 0.5, "q_vc1_v1_pc": 0.3, "q_well_pc": 0.3,
+                "q_delivered_pc": 3.0, "q_supply_pc": 7.5, "q_forward_ma_pc": 4.0, "q_pf_pc": 0.2, "q_clock_pc": 4.0,
+                "q_cts_pc": 2.0, "q_vc2_vh_pc": 0.5, "q_vc1_v1_pc": 0.3, "q_well_pc": 0.3,
                 "q_overhead_pc": 7.5 - 3 * 3.0}
     assert {name: values[name] for name in expected} == pytest.approx(expected, rel=1e-6)
     assert values["pulses"] == 6
@@ -149,7 +151,7 @@ def test_the_module_prints_every_figure(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "q_back_md_pc = 1.5\n" in result.stdout and "pulses = 4\n" in result.stdout
     assert "capacity_ua = 60\n" in result.stdout
-    assert result.stdout.count(" = ") == 15
+    assert result.stdout.count(" = ") == 19
 
 
 def without_well(plot):

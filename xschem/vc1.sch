@@ -30,20 +30,20 @@ C {lab_pin.sym} 220 100 0 0 {name=l13 lab=off1b}
 C {lab_pin.sym} 260 70 0 1 {name=l14 lab=kick}
 C {lab_pin.sym} 260 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 260 100 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -100 0 0 {name=pk l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -100 0 0 {name=pk l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -100 0 0 {name=l17 lab=kick}
 C {lab_pin.sym} 500 -130 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 500 -70 0 1 {name=l19 lab=kickn}
 C {lab_pin.sym} 500 -100 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 0 {name=nk l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 0 {name=nk l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 100 0 0 {name=l21 lab=kick}
 C {lab_pin.sym} 500 70 0 1 {name=l22 lab=kickn}
 C {lab_pin.sym} 500 130 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 500 100 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=cz model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=cz model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l25 lab=Z}
 C {lab_pin.sym} 720 30 0 1 {name=l26 lab=kickn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 -100 0 0 {name=pup l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 -100 0 0 {name=pup l=0.5u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -100 0 0 {name=l27 lab=Z}
 C {lab_pin.sym} 980 -130 0 1 {name=l28 lab=V1}
 C {lab_pin.sym} 980 -70 0 1 {name=l29 lab=G1}
@@ -60,9 +60,9 @@ C {lab_pin.sym} 980 130 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 980 100 0 1 {name=l38 lab=VSS}
 T {input inverters on VDD} -40 -200 0 0 0.3 0.3 {}
 T {kick follows OFF1} 200 -170 0 0 0.2 0.2 {}
-T {kickn drives the boost capacitor} 440 -170 0 0 0.2 0.2 {}
-T {boost capacitor, about 1.2 pF} 660 -80 0 0 0.2 0.2 {}
+T {kickn drives the boost capacitor; wide, because V1 steps reach it through the pull-up gate and Z} 440 -170 0 0 0.2 0.2 {}
+T {boost capacitor, about 0.75 pF} 660 -80 0 0 0.2 0.2 {}
 T {Four times the pull-up gate, so most of the kick reaches Z} 660 60 0 0 0.2 0.2 {}
-T {pull-up of G1 to V1, 40 um so that G1 is past mid-rail within 2 ns at slow_cold} 920 -200 0 0 0.2 0.2 {}
+T {pull-up of G1 to V1, sized with MP1 (a fifth of its width)} 920 -200 0 0 0.2 0.2 {}
 T {clamp restores Z to V1 while G1 is low} 1160 -170 0 0 0.2 0.2 {}
 T {pull-down of G1} 920 160 0 0 0.2 0.2 {}

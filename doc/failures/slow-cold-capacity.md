@@ -1,16 +1,23 @@
-# The pump cannot hold 2.50 V at 40 uA at slow_cold
+# The pump could not hold 2.50 V at 40 uA at slow_cold
 
-At slow_cold the regulate bench at 40 uA pumps every cycle and VOUT still falls (supply bench: 2.41 V mean
-over 3 us), and start-up from a discharged output reaches only 0.97 V in 12 us (schematic, first full
-sign-off run). The pump-core bench in the CI sign-off gives 2.28 pC per pulse after a skip into 2.50 V, against 2.05 pC per cycle
-that 41 uA needs, and back-to-back pulses give less because V1 does not recover.
+At slow_cold the regulate bench at 40 uA pumped every cycle and VOUT still fell (supply bench: 2.41 V mean
+over 3 us), and start-up from a discharged output reached only 0.97 V in 12 us (schematic, first full
+sign-off run). The pump-core bench gave 2.28 pC per pulse after a skip into 2.50 V, against 2.05 pC per
+cycle that 41 uA needs.
 
-Cause, from the pump-core waveforms: MP1 gets only VDD of gate drive (1.08 V against a 0.78 V threshold), so
-C1 recovers slowly and V1 enters phase B below 2 VDD; the parasitic capacitance on VA takes a further tenth of
-each PH2 step. This is the first recorded attempt; the row stays open in signoff/pending with these figures.
-Candidates for the next attempt: a wider MP1 driven from V1's own boost (its gate charge comes back as
-overhead), a longer phase A for the recharge, and less parasitic capacitance on VA.
+First recorded attempt named MP1 as the cause (its gate gets only VDD of drive) and left the row open. That
+was wrong. The split by meter shows VA handing out 4.04 pC per pulse at slow_cold, 2.25 to MD and 1.79 to VH,
+from which VC2 drew its gate charge. MP1 moves 90 % of its charge in 7.6 ns of a 12.6 ns window, and V1 is
+within 13 mV of VDD when G1 rises, so MP1 was never the limit. With VC2 fed from an ideal 2.5 V rail the
+delivered charge rose from 1.93 to 4.07 pC.
 
-A 22 us start-up at slow_cold (`signoff sim signoff/gibcts.toml startup --corner slow_cold`) parks the output
-at 1.02 V: below about 1.8 V only the start-up diode from VA carries charge, and at slow_cold its threshold
-and the 40 uA sink leave it no margin.
+Fix: VC2 was redesigned so that it takes charge only to switch MA (see the note on VC2's draw from VH), and
+MA was narrowed from 80 to 20 um. MP1 was then narrowed from 200 to 120 um, which cuts VC1's draw from V1
+without losing capacity (slow_cold, a pulse every cycle: 60.4 uA at 120 um, 54.8 uA at 80 um, pump-core
+bench with MA at 30 um). The pump-core bench now gives 62.5 uA at slow_cold with a pulse every cycle
+(`signoff sim signoff/gibcts.toml core --corner slow_cold`, schematic).
+
+A 22 us start-up at slow_cold parked the output at 1.02 V with the old VC2: VH sat at 1.52 to 1.59 V and
+G2B a diode drop above VSS, so the latch PMOS had about its threshold of drive and G2 rose only to 0.6 to
+1.0 V in phase A. MA stayed on while PH2 was high and VA fell back into V1. The new VC2 pulls G2B to VSS in
+its window, so G2 reaches VH from any VH above a threshold.

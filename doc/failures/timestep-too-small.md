@@ -12,3 +12,15 @@ the absolute tolerances; start-up and regulate then ran to the end at typ. At fa
 stopped (start-up at 6.2 us, regulate at 2.4 us, supply at 9.7 us). Three variants (trapezoidal integration,
 gear with reltol=5e-4, gear with looser charge and time tolerances) all ran the regulate case past its failing
 point; trapezoidal integration, the only one also run on the start-up case, passed that too and is kept.
+
+With the redesigned output stage the pump-core bench stopped again, at about 190 ns at typ and slow_cold, on
+nodes of the clock generator ("trouble with node" vdd, clk_n, clk_buf or a delay cell's capacitor node).
+Saving every node of a failing run showed the cause at its last points: the step was at its 0.2 ns limit
+while the PH2 driver's three stages switched within two steps, and the step at PH2's rise did not converge
+at any size. Gear integration failed earlier (80 ns), and a larger iteration limit (itl4=100) did not help
+at slow_cold. A 50 ps step limit ran the same deck through, at about three times the run time; the
+pump-core bench now has it. The node named by ngspice was not the node that forced the step.
+
+The 0.5 ohm supply resistance with no decoupling also gives vdd a picosecond pole. The pump-core bench now
+meters an ideal supply, and the whole-circuit benches keep the 0.5 ohm with 1 nF of the host rail's
+decoupling.

@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 SPICE    := $(wildcard spice/*.spice)
 export TMPDIR := /tmp
 
-.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout-rules
+.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout layout-rules
 
 all: netlists rtl saves
 
@@ -52,6 +52,14 @@ reset-test: rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/trim_sar_reset_tb.vvp rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
 	vvp -n build/rtl/trim_sar_reset_tb.vvp
+
+layout: build/gds/pump_core.gds
+
+# Magic writes the GDS relative to the folder it runs in, so it runs from the project root.
+build/gds/pump_core.gds: layout/pump_core.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< > build/gds/pump_core.log 2>&1 || { tail -20 build/gds/pump_core.log; exit 1; }
+	test -s $@
 
 # LU.b and the wide-line spacing of the drawn pump core, printed as name = number
 layout-rules:

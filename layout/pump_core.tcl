@@ -141,13 +141,12 @@ foreach device $devices {
     lassign $device name model w l nf drain gate source bulk
 
     box values 0 0 0 0
-    magic::gencell sg13g2::$model $name w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 0 \
-        viagate 100 viasrc -70 viadrn -70
+    magic::gencell sg13g2::$model $name w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 \
+        viagate 100 viasrc 60 viadrn 60
     lassign [outline $name] width height
 
-    # The generator's cell origin sits 0.095 um above the diffusion centre.
     set cx [expr {$x + $width / 2.0}]
-    place $name $cx 0.095
+    place $name $cx 0
 
     set pitch [expr {$l + 0.38}]
     set half [expr {$nf * $pitch / 2.0}]
@@ -157,13 +156,13 @@ foreach device $devices {
     set wide [expr {$nf >= 8}]
     set vertical [expr {$wide ? 0.8 : 0.4}]
     set bar [expr {$wide ? 1.0 : 0.4}]
-    # The generator's Metal2 strips cover the top 70 % of each diffusion strip.
+    # The generator's Metal2 strips cover the middle 60 % of each diffusion strip, clear of the gate pads.
     if {$nf == 1} {
-        set drain_y [expr {0.15 * $w}]
-        set source_y $drain_y
+        set drain_y 0
+        set source_y 0
     } else {
-        set drain_y [expr {-0.05 * $w}]
-        set source_y [expr {0.3 * $w}]
+        set drain_y [expr {-0.15 * $w}]
+        set source_y [expr {0.15 * $w}]
     }
 
     # Drain and source bars over their diffusion strips
@@ -173,6 +172,10 @@ foreach device $devices {
     set source_end $source_x
     for {set k 0} {$k <= $nf} {incr k} {
         set strip [expr {$cx - $half + $k * $pitch}]
+        # Short strips are lengthened to the least Metal2 area.
+        if {$w < 1.5} {
+            rect metal2 [expr {$strip - 0.13}] -0.35 [expr {$strip + 0.13}] 0.35
+        }
         if {$k % 2 == 0} {
             rect via2 [expr {$strip - 0.1}] [expr {$drain_y - $bar / 2.0 + 0.05}] [expr {$strip + 0.1}] [expr {$drain_y + $bar / 2.0 - 0.05}]
             set drain_end [expr {max($drain_end, $strip)}]
@@ -188,8 +191,12 @@ foreach device $devices {
     drop $drain $drain_x $vertical metal2 $drain_y
     drop $source $source_x $vertical metal2 $source_y
 
-    # Gate from the generator's Metal2 gate bar
-    drop $gate $cx 0.3 metal2 [expr {$w / 2.0 + 0.22}]
+    # Gate from the middle gate pad of the generator's Metal2 gate bar
+    set gate_x [expr {$cx + ($nf % 2 ? 0 : $pitch / 2.0)}]
+    drop $gate $gate_x 0.3 metal2 [expr {$w / 2.0 + 0.22}]
+    if {$nf == 1} {
+        rect metal2 [expr {$gate_x - 0.35}] [expr {-$w / 2.0 - 0.365}] [expr {$gate_x + 0.35}] [expr {-$w / 2.0 - 0.075}]
+    }
 
     # Tie ring from its top left corner
     rect metal1 [expr {$ring_left - 0.48}] [expr {$ring_top - 0.18}] [expr {$ring_left + 0.08}] [expr {$ring_top + 0.18}]
@@ -232,7 +239,7 @@ proc cap_array {name side columns rows top_net bottom_net x y {drops 1}} {
     # Top plate columns run down over it to their own bar
     for {set column 0} {$column < $columns} {incr column} {
         set left [expr {$x + 0.8 + $column * $pitch}]
-        rect metal6 $left $y [expr {$left + $side - 0.4}] [expr {$array_bottom + 1.0}]
+        rect metal6 $left $y [expr {$left + $side - 0.4}] [expr {$array_bottom + 2.0}]
     }
     rect metal6 $x $y $right [expr {$y + 3.0}]
 

@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 .PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout layout-rules
 
-all: netlists rtl saves
+all: netlists rtl saves layout
 
 # Everything the build, tests and sign-off use that a fresh machine may lack.
 setup: python-setup

@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 SPICE    := $(wildcard spice/*.spice)
 export TMPDIR := /tmp
 
-.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout layout-rules
+.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout layout-png layout-rules
 
 all: netlists rtl saves layout
 
@@ -60,6 +60,10 @@ build/gds/pump_core.gds: layout/pump_core.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< > build/gds/pump_core.log 2>&1 || { tail -20 build/gds/pump_core.log; exit 1; }
 	test -s $@
+
+# The committed picture doc/pump_core.png comes from this target.
+layout-png: build/gds/pump_core.gds layout/png.py
+	python3 layout/png.py
 
 # LU.b and the wide-line spacing of the drawn pump core, printed as name = number
 layout-rules:

@@ -10,7 +10,7 @@ set track_space 1.2
 
 # DEVICES
 # name, model, w per finger, l, fingers, then the nets on drain, gate, source and bulk. The order is the order of
-# the row, from left to right.
+# the row, from left to right: each gate control sits beside the switch it drives, to keep G1 and G2 short.
 set devices [list \
     [list vc1_pi1 sg13_lv_pmos 2 0.13 1   vc1_off1b OFF1 VDD VDD] \
     [list vc1_ni1 sg13_lv_nmos 1 0.13 1   vc1_off1b OFF1 VSS VSS] \
@@ -27,13 +27,6 @@ set devices [list \
     [list ma      sg13_hv_pmos 10 0.5 8   VA G2 V1 WA] \
     [list waa     sg13_hv_pmos 5 0.5 2    WA VA V1 WA] \
     [list wab     sg13_hv_pmos 5 0.5 2    WA V1 VA WA] \
-    [list md      sg13_hv_pmos 10 0.5 10  VOUT V1 VA WD] \
-    [list ms      sg13_hv_pmos 5 0.5 4    VOUT VOUT VA WD] \
-    [list wda     sg13_hv_pmos 5 0.5 2    WD VOUT VA WD] \
-    [list wdb     sg13_hv_pmos 5 0.5 2    WD VA VOUT WD] \
-    [list vha     sg13_hv_pmos 5 0.5 4    VH V1 VA VH] \
-    [list vhb     sg13_hv_pmos 5 0.5 8    VH VA VOUT VH] \
-    [list vhp     sg13_hv_pmos 2 0.5 1    VH VOUT VDD VH] \
     [list vc2_pa  sg13_hv_pmos 5 0.5 1    G2 vc2_g2b VH VH] \
     [list vc2_pb  sg13_hv_pmos 3 0.5 1    vc2_g2b G2 VH VH] \
     [list vc2_nc  sg13_hv_nmos 5 0.6 12   G2 VDD vc2_nmid VSS] \
@@ -46,6 +39,13 @@ set devices [list \
     [list vc2_ni2 sg13_lv_nmos 2 0.13 1   vc2_on2d vc2_on2b VSS VSS] \
     [list vc2_pk  sg13_lv_pmos 4 0.13 2   vc2_kick vc2_on2d VDD VDD] \
     [list vc2_nk  sg13_lv_nmos 4 0.13 1   vc2_kick vc2_on2d VSS VSS] \
+    [list vha     sg13_hv_pmos 5 0.5 4    VH V1 VA VH] \
+    [list vhb     sg13_hv_pmos 5 0.5 8    VH VA VOUT VH] \
+    [list vhp     sg13_hv_pmos 2 0.5 1    VH VOUT VDD VH] \
+    [list md      sg13_hv_pmos 10 0.5 10  VOUT V1 VA WD] \
+    [list ms      sg13_hv_pmos 5 0.5 4    VOUT VOUT VA WD] \
+    [list wda     sg13_hv_pmos 5 0.5 2    WD VOUT VA WD] \
+    [list wdb     sg13_hv_pmos 5 0.5 2    WD VA VOUT WD] \
 ]
 
 # CAPACITOR ARRAYS
@@ -53,10 +53,10 @@ set devices [list \
 # capacitors form one row above the channel; the reservoir CB sits above them.
 set flying [list \
     [list cz  28.0 1 1 vc1_z vc1_kickn] \
+    [list cg  18.0 1 1 G2 vc2_kick] \
+    [list ch  63.0 1 1 VH VSS] \
     [list c1  57.7 4 1 V1 PH1] \
     [list ca  57.7 2 1 VA PH2] \
-    [list ch  63.0 1 1 VH VSS] \
-    [list cg  18.0 1 1 G2 vc2_kick] \
 ]
 set reservoir [list cb 75.0 6 5 VOUT VSS]
 

@@ -9,8 +9,9 @@ set channel_bottom 12.0
 set track_space 1.2
 
 # DEVICES
-# name, model, w per finger, l, fingers, then the nets on drain, gate, source and bulk. The order is the order of
-# the row, from left to right: each gate control sits beside the switch it drives, to keep G1 and G2 short.
+# name, model, w per finger, l, fingers, then the nets on drain, gate, source and bulk; for a capacitor, its
+# side and its top and bottom plate nets. The order is the order of the row, from left to right: each gate
+# control sits beside the switch it drives, to keep G1 and G2 short.
 set devices [list \
     [list vc1_pi1 sg13_lv_pmos 2 0.13 1   vc1_off1b OFF1 VDD VDD] \
     [list vc1_ni1 sg13_lv_nmos 1 0.13 1   vc1_off1b OFF1 VSS VSS] \
@@ -24,22 +25,38 @@ set devices [list \
     [list w1a     sg13_hv_pmos 5 0.5 2    W1 V1 VDD W1] \
     [list w1b     sg13_hv_pmos 5 0.5 2    W1 VDD V1 W1] \
     [list mp1     sg13_hv_pmos 10 0.5 $mp1_fingers V1 G1 VDD W1] \
-    [list ma      sg13_hv_pmos 10 0.5 8   VA G2 V1 WA] \
+    [list ma      sg13_hv_pmos 10 0.5 3   VA G2 V1 WA] \
     [list waa     sg13_hv_pmos 5 0.5 2    WA VA V1 WA] \
     [list wab     sg13_hv_pmos 5 0.5 2    WA V1 VA WA] \
-    [list vc2_pa  sg13_hv_pmos 5 0.5 1    G2 vc2_g2b VH VH] \
-    [list vc2_pb  sg13_hv_pmos 3 0.5 1    vc2_g2b G2 VH VH] \
-    [list vc2_nc  sg13_hv_nmos 5 0.6 12   G2 VDD vc2_nmid VSS] \
-    [list vc2_ns  sg13_hv_nmos 5 0.6 12   vc2_nmid vc2_on2d VSS VSS] \
-    [list vc2_nd  sg13_hv_nmos 5 0.6 6    vc2_g2b vc2_g2b vc2_nlow VSS] \
-    [list vc2_nb  sg13_hv_nmos 5 0.6 6    vc2_nlow vc2_on2b VSS VSS] \
-    [list vc2_pi1 sg13_lv_pmos 2 0.13 1   vc2_on2b ON2 VDD VDD] \
-    [list vc2_ni1 sg13_lv_nmos 1 0.13 1   vc2_on2b ON2 VSS VSS] \
-    [list vc2_pi2 sg13_lv_pmos 4 0.13 1   vc2_on2d vc2_on2b VDD VDD] \
-    [list vc2_ni2 sg13_lv_nmos 2 0.13 1   vc2_on2d vc2_on2b VSS VSS] \
-    [list vc2_pk  sg13_lv_pmos 4 0.13 2   vc2_kick vc2_on2d VDD VDD] \
-    [list vc2_nk  sg13_lv_nmos 4 0.13 1   vc2_kick vc2_on2d VSS VSS] \
-    [list vha     sg13_hv_pmos 5 0.5 4    VH V1 VA VH] \
+    [list pf      sg13_hv_pmos 5 0.5 12   G2 V1 VA WH] \
+    [list vc2_pa  sg13_hv_pmos 6 0.5 1    G2 vc2_g2b VH VH] \
+    [list vc2_pb  sg13_hv_pmos 1 1.0 1    vc2_g2b G2 VH VH] \
+    [list vc2_nc  sg13_hv_nmos 5 0.6 6    G2 VDD vc2_nmid VSS] \
+    [list vc2_ns  sg13_lv_nmos 5 0.13 2   vc2_nmid vc2_on2d VSS VSS] \
+    [list vc2_nbh sg13_hv_nmos 4 0.6 1    vc2_g2b VDD vc2_nbm VSS] \
+    [list vc2_nbl sg13_lv_nmos 2 0.13 1   vc2_nbm vc2_w VSS VSS] \
+    [list vc2_cb  cap_cmim 5 5 1          vc2_g2b vc2_kick - -] \
+    [list vc2_pk  sg13_lv_pmos 1 0.13 1   vc2_kick vc2_w VDD VDD] \
+    [list vc2_nk  sg13_lv_nmos 0.5 0.13 1 vc2_kick vc2_w VSS VSS] \
+    [list vc2_pw1 sg13_lv_pmos 2 0.13 1   vc2_wm ON2 VDD VDD] \
+    [list vc2_pw2 sg13_lv_pmos 2 0.13 1   vc2_w vc2_armedb vc2_wm VDD] \
+    [list vc2_nw1 sg13_lv_nmos 0.5 0.13 1 vc2_w ON2 VSS VSS] \
+    [list vc2_nw2 sg13_lv_nmos 0.5 0.13 1 vc2_w vc2_armedb VSS VSS] \
+    [list vc2_pr1 sg13_lv_pmos 1 0.13 1   vc2_rm ON2 VDD VDD] \
+    [list vc2_pr2 sg13_lv_pmos 1 0.13 1   vc2_armedb vc2_armed vc2_rm VDD] \
+    [list vc2_nr1 sg13_lv_nmos 0.5 0.13 1 vc2_armedb ON2 VSS VSS] \
+    [list vc2_nr2 sg13_lv_nmos 0.5 0.13 1 vc2_armedb vc2_armed VSS VSS] \
+    [list vc2_ps1 sg13_lv_pmos 1 0.13 1   vc2_sm PH2 VDD VDD] \
+    [list vc2_ps2 sg13_lv_pmos 1 0.13 1   vc2_armed vc2_armedb vc2_sm VDD] \
+    [list vc2_ns1 sg13_lv_nmos 0.5 0.13 1 vc2_armed PH2 VSS VSS] \
+    [list vc2_ns2 sg13_lv_nmos 0.5 0.13 1 vc2_armed vc2_armedb VSS VSS] \
+    [list vc2_pi1 sg13_lv_pmos 1 0.13 1   vc2_on2b ON2 VDD VDD] \
+    [list vc2_ni1 sg13_lv_nmos 0.5 0.13 1 vc2_on2b ON2 VSS VSS] \
+    [list vc2_pi2 sg13_lv_pmos 2 0.13 1   vc2_on2d vc2_on2b VDD VDD] \
+    [list vc2_ni2 sg13_lv_nmos 1 0.13 1   vc2_on2d vc2_on2b VSS VSS] \
+    [list wha     sg13_hv_pmos 5 0.5 2    WH VH VA WH] \
+    [list whb     sg13_hv_pmos 5 0.5 2    WH VA VH WH] \
+    [list vha     sg13_hv_pmos 5 0.5 8    VH V1 VA WH] \
     [list vhb     sg13_hv_pmos 5 0.5 8    VH VA VOUT VH] \
     [list vhp     sg13_hv_pmos 2 0.5 1    VH VOUT VDD VH] \
     [list md      sg13_hv_pmos 10 0.5 10  VOUT V1 VA WD] \
@@ -49,11 +66,10 @@ set devices [list \
 ]
 
 # CAPACITOR ARRAYS
-# name, unit side, columns, rows, top plate net, bottom plate net. The flying capacitors and the gate-control
-# capacitors form one row above the channel; the reservoir CB sits above them.
+# name, unit side, columns, rows, top plate net, bottom plate net. The flying capacitors, the held rail and
+# VC1's boost capacitor form one row above the channel; the reservoir CB sits above them.
 set flying [list \
     [list cz  28.0 1 1 vc1_z vc1_kickn] \
-    [list cg  18.0 1 1 G2 vc2_kick] \
     [list ch  63.0 1 1 VH VSS] \
     [list c1  57.7 4 1 V1 PH1] \
     [list ca  57.7 2 1 VA PH2] \
@@ -66,10 +82,16 @@ set reservoir [list cb 75.0 6 5 VOUT VSS]
 set tracks [list \
     {vc1_off1b vc2_on2b} 1.0 \
     {vc1_kick vc2_on2d} 1.0 \
-    {vc1_kickn vc2_kick} 1.0 \
-    {vc1_z vc2_g2b} 1.0 \
-    {vc2_nmid} 1.0 \
-    {vc2_nlow} 1.0 \
+    {vc1_kickn vc2_sm} 1.0 \
+    {vc1_z vc2_armed} 1.0 \
+    vc2_armedb 1.0 \
+    vc2_rm 1.0 \
+    vc2_wm 1.0 \
+    vc2_w 1.0 \
+    vc2_kick 1.0 \
+    vc2_g2b 1.0 \
+    vc2_nmid 1.0 \
+    vc2_nbm 1.0 \
     OFF1 1.0 \
     ON2 1.0 \
     G1 1.0 \
@@ -77,6 +99,7 @@ set tracks [list \
     W1 1.0 \
     WA 1.0 \
     WD 1.0 \
+    WH 1.0 \
     VH 2.0 \
     VDD 3.0 \
     VSS 3.0 \
@@ -134,17 +157,15 @@ proc drop {net x width layer top} {
 }
 
 # TRANSISTOR ROW
-# Diffusions are centred on y = 0. Drains leave on a Metal3 bar to the left, sources to the right, the gate
-# and the tie ring straight up, each by a Metal2 vertical into the channel.
-set x $row_margin
-foreach device $devices {
-    lassign $device name model w l nf drain gate source bulk
-
+# Diffusions are centred on y = 0. Drains leave to the left, sources to the right, the gate and the tie ring
+# straight up, each by a Metal2 vertical into the channel.
+proc transistor {name model w l nf drain gate source bulk x} {
+    set single [expr {$nf == 1}]
+    set strip_via [expr {$single ? 0 : 60}]
     box values 0 0 0 0
     magic::gencell sg13g2::$model $name w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 \
-        viagate 100 viasrc 60 viadrn 60
+        viagate 100 viasrc $strip_via viadrn $strip_via
     lassign [outline $name] width height
-
     set cx [expr {$x + $width / 2.0}]
     place $name $cx 0
 
@@ -156,45 +177,50 @@ foreach device $devices {
     set wide [expr {$nf >= 8}]
     set vertical [expr {$wide ? 0.8 : 0.4}]
     set bar [expr {$wide ? 1.0 : 0.4}]
-    # The generator's Metal2 strips cover the middle 60 % of each diffusion strip, clear of the gate pads.
-    if {$nf == 1} {
+    set drain_x [expr {$ring_left - 0.8 - $vertical / 2.0}]
+    set source_x [expr {$ring_right + 0.8 + $vertical / 2.0}]
+
+    if {$single} {
+        # One finger: a Metal2 stub from each contact straight out to its vertical. It is thin enough to
+        # clear the gate pads of the narrowest devices, so its via takes its end cap along the stub.
+        foreach strip [list [expr {$cx - $pitch / 2.0}] [expr {$cx + $pitch / 2.0}]] end [list $drain_x $source_x] {
+            rect metal1 [expr {$strip - 0.15}] -0.15 [expr {$strip + 0.15}] 0.15
+            rect via1 [expr {$strip - 0.1}] -0.1 [expr {$strip + 0.1}] 0.1
+            rect metal2 [expr {min($strip, $end) - 0.15}] -0.1 [expr {max($strip, $end) + 0.15}] 0.1
+        }
         set drain_y 0
         set source_y 0
     } else {
+        # Several fingers: Metal3 bars over the generator's Metal2 strips, which cover the middle 60 % of
+        # each diffusion strip and so clear the gate pads.
         set drain_y [expr {-0.15 * $w}]
         set source_y [expr {0.15 * $w}]
-    }
-
-    # Drain and source bars over their diffusion strips
-    set drain_x [expr {$ring_left - 0.8 - $vertical / 2.0}]
-    set source_x [expr {$ring_right + 0.8 + $vertical / 2.0}]
-    set drain_end $drain_x
-    set source_end $source_x
-    for {set k 0} {$k <= $nf} {incr k} {
-        set strip [expr {$cx - $half + $k * $pitch}]
-        # Short strips are lengthened to the least Metal2 area.
-        if {$w < 1.5} {
-            rect metal2 [expr {$strip - 0.13}] -0.35 [expr {$strip + 0.13}] 0.35
+        set drain_end $drain_x
+        set source_end $source_x
+        for {set k 0} {$k <= $nf} {incr k} {
+            set strip [expr {$cx - $half + $k * $pitch}]
+            if {$k % 2 == 0} {
+                set y $drain_y
+                set drain_end [expr {max($drain_end, $strip)}]
+            } else {
+                set y $source_y
+                set source_end [expr {min($source_end, $strip)}]
+            }
+            rect via2 [expr {$strip - 0.1}] [expr {$y - $bar / 2.0 + 0.05}] [expr {$strip + 0.1}] [expr {$y + $bar / 2.0 - 0.05}]
         }
-        if {$k % 2 == 0} {
-            rect via2 [expr {$strip - 0.1}] [expr {$drain_y - $bar / 2.0 + 0.05}] [expr {$strip + 0.1}] [expr {$drain_y + $bar / 2.0 - 0.05}]
-            set drain_end [expr {max($drain_end, $strip)}]
-        } else {
-            rect via2 [expr {$strip - 0.1}] [expr {$source_y - $bar / 2.0 + 0.05}] [expr {$strip + 0.1}] [expr {$source_y + $bar / 2.0 - 0.05}]
-            set source_end [expr {min($source_end, $strip)}]
-        }
+        rect metal3 [expr {$drain_x - $vertical / 2.0}] [expr {$drain_y - $bar / 2.0}] [expr {$drain_end + 0.15}] [expr {$drain_y + $bar / 2.0}]
+        rect metal3 [expr {$source_end - 0.15}] [expr {$source_y - $bar / 2.0}] [expr {$source_x + $vertical / 2.0}] [expr {$source_y + $bar / 2.0}]
+        via via2 $drain_x $drain_y [expr {$vertical - 0.12}] [expr {$bar - 0.12}] 0.06
+        via via2 $source_x $source_y [expr {$vertical - 0.12}] [expr {$bar - 0.12}] 0.06
     }
-    rect metal3 [expr {$drain_x - $vertical / 2.0}] [expr {$drain_y - $bar / 2.0}] [expr {$drain_end + 0.15}] [expr {$drain_y + $bar / 2.0}]
-    rect metal3 [expr {$source_end - 0.15}] [expr {$source_y - $bar / 2.0}] [expr {$source_x + $vertical / 2.0}] [expr {$source_y + $bar / 2.0}]
-    via via2 $drain_x $drain_y [expr {$vertical - 0.12}] [expr {$bar - 0.12}] 0.06
-    via via2 $source_x $source_y [expr {$vertical - 0.12}] [expr {$bar - 0.12}] 0.06
     drop $drain $drain_x $vertical metal2 $drain_y
     drop $source $source_x $vertical metal2 $source_y
 
-    # Gate from the middle gate pad of the generator's Metal2 gate bar
+    # Gate from the middle pad of the generator's Metal2 gate bar; a lone bottom pad is grown to the least
+    # Metal2 area.
     set gate_x [expr {$cx + ($nf % 2 ? 0 : $pitch / 2.0)}]
     drop $gate $gate_x 0.3 metal2 [expr {$w / 2.0 + 0.22}]
-    if {$nf == 1} {
+    if {$single} {
         rect metal2 [expr {$gate_x - 0.35}] [expr {-$w / 2.0 - 0.365}] [expr {$gate_x + 0.35}] [expr {-$w / 2.0 - 0.075}]
     }
 
@@ -202,7 +228,39 @@ foreach device $devices {
     rect metal1 [expr {$ring_left - 0.48}] [expr {$ring_top - 0.18}] [expr {$ring_left + 0.08}] [expr {$ring_top + 0.18}]
     via via1 [expr {$ring_left - 0.3}] $ring_top 0.24 0.24 0.06
     drop $bulk [expr {$ring_left - 0.3}] 0.36 metal2 $ring_top
+    return $width
+}
 
+# A small cap_cmim in the row, centred on y = 0: the top plate leaves north on TopMetal1 and the bottom plate
+# east on Metal5, each down a via stack to a Metal2 vertical.
+proc row_capacitor {name side top bottom x} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
+    lassign [outline $name] width height
+    set cx [expr {$x + $width / 2.0}]
+    place $name $cx 0
+    set top_y [expr {$side / 2.0 + 3.0}]
+    set bottom_x [expr {$x + $width + 2.0}]
+    rect metal6 [expr {$cx - 1.5}] 0 [expr {$cx + 1.5}] [expr {$top_y + 1.5}]
+    rect metal5 $cx -1.5 [expr {$bottom_x + 1.0}] 1.5
+    via via5 $cx $top_y 1.6 1.6 0.1
+    foreach kind {via4 via3 via2} {
+        via $kind $cx $top_y 0.8 0.8 0.1
+        via $kind $bottom_x 0 0.8 0.8 0.1
+    }
+    drop $top $cx 0.6 metal2 $top_y
+    drop $bottom $bottom_x 0.6 metal2 0
+    return [expr {$width + 3.0}]
+}
+
+set x $row_margin
+foreach device $devices {
+    lassign $device name model w l nf drain gate source bulk
+    if {$model eq "cap_cmim"} {
+        set width [row_capacitor $name $w $drain $gate $x]
+    } else {
+        set width [transistor $name $model $w $l $nf $drain $gate $source $bulk $x]
+    }
     set x [expr {$x + $width + 2 * $row_margin}]
 }
 set row_right $x
@@ -246,8 +304,8 @@ proc cap_array {name side columns rows top_net bottom_net x y {drops 1}} {
     # Drops, alternating top and bottom plate, one pair a column
     for {set column 0} {$drops && $column < $columns} {incr column} {
         set middle [expr {$x + 0.8 + $column * $pitch + ($side - 0.4) / 2.0}]
-        set top_x [expr {$middle - 4.0}]
-        set bottom_x [expr {$middle + 4.0}]
+        set top_x [expr {$middle - min(4.0, $side / 4.0)}]
+        set bottom_x [expr {$middle + min(4.0, $side / 4.0)}]
         via via5 $top_x [expr {$y + 1.5}] 1.6 1.6 0.1
         via via4 $top_x [expr {$y + 1.5}] 1.6 1.6 0.1
         drop $top_net $top_x 2.0 metal4 [expr {$y + 1.5}]

@@ -29,6 +29,8 @@ vout_source vout_hold 0 2.5
 
 .control
 set num_threads=1
+* Gear integration: trapezoidal integration stopped this bench at fast_hot with "timestep too small".
+option method=gear
 tran 0.2n 1.5u
 let delivered = i(vout_source)
 let supply = -i(vsup)

@@ -5,8 +5,8 @@ box values 0 0 0 0
 # SETTINGS
 set mp1_fingers 20                ;# MP1 at 10 um a finger
 set row_margin 2.0                ;# from a device's outline to its slot edge
-set channel_bottom 12.0
-set track_space 1.2
+set channel_bottom 7.0                ;# clear of the highest tie-ring via
+set track_space 0.6
 
 # DEVICES
 # name, model, w per finger, l, fingers, then the nets on drain, gate, source and bulk; for a capacitor, its
@@ -29,31 +29,31 @@ set devices [list \
     [list waa     sg13_hv_pmos 5 0.5 2    WA VA V1 WA] \
     [list wab     sg13_hv_pmos 5 0.5 2    WA V1 VA WA] \
     [list pf      sg13_hv_pmos 5 0.5 12   G2 V1 VA WH] \
+    [list vc2_nc  sg13_hv_nmos 5 0.6 6    G2 VDD vc2_nmid VSS] \
     [list vc2_pa  sg13_hv_pmos 6 0.5 1    G2 vc2_g2b VH VH] \
     [list vc2_pb  sg13_hv_pmos 1 1.0 1    vc2_g2b G2 VH VH] \
-    [list vc2_nc  sg13_hv_nmos 5 0.6 6    G2 VDD vc2_nmid VSS] \
-    [list vc2_ns  sg13_lv_nmos 5 0.13 2   vc2_nmid vc2_on2d VSS VSS] \
     [list vc2_nbh sg13_hv_nmos 4 0.6 1    vc2_g2b VDD vc2_nbm VSS] \
-    [list vc2_nbl sg13_lv_nmos 2 0.13 1   vc2_nbm vc2_w VSS VSS] \
     [list vc2_cb  cap_cmim 5 5 1          vc2_g2b vc2_kick - -] \
-    [list vc2_pk  sg13_lv_pmos 1 0.13 1   vc2_kick vc2_w VDD VDD] \
-    [list vc2_nk  sg13_lv_nmos 0.5 0.13 1 vc2_kick vc2_w VSS VSS] \
-    [list vc2_pw1 sg13_lv_pmos 2 0.13 1   vc2_wm ON2 VDD VDD] \
-    [list vc2_pw2 sg13_lv_pmos 2 0.13 1   vc2_w vc2_armedb vc2_wm VDD] \
-    [list vc2_nw1 sg13_lv_nmos 0.5 0.13 1 vc2_w ON2 VSS VSS] \
-    [list vc2_nw2 sg13_lv_nmos 0.5 0.13 1 vc2_w vc2_armedb VSS VSS] \
-    [list vc2_pr1 sg13_lv_pmos 1 0.13 1   vc2_rm ON2 VDD VDD] \
-    [list vc2_pr2 sg13_lv_pmos 1 0.13 1   vc2_armedb vc2_armed vc2_rm VDD] \
-    [list vc2_nr1 sg13_lv_nmos 0.5 0.13 1 vc2_armedb ON2 VSS VSS] \
-    [list vc2_nr2 sg13_lv_nmos 0.5 0.13 1 vc2_armedb vc2_armed VSS VSS] \
-    [list vc2_ps1 sg13_lv_pmos 1 0.13 1   vc2_sm PH2 VDD VDD] \
-    [list vc2_ps2 sg13_lv_pmos 1 0.13 1   vc2_armed vc2_armedb vc2_sm VDD] \
-    [list vc2_ns1 sg13_lv_nmos 0.5 0.13 1 vc2_armed PH2 VSS VSS] \
-    [list vc2_ns2 sg13_lv_nmos 0.5 0.13 1 vc2_armed vc2_armedb VSS VSS] \
-    [list vc2_pi1 sg13_lv_pmos 1 0.13 1   vc2_on2b ON2 VDD VDD] \
-    [list vc2_ni1 sg13_lv_nmos 0.5 0.13 1 vc2_on2b ON2 VSS VSS] \
+    [list vc2_nbl sg13_lv_nmos 2 0.13 1   vc2_nbm vc2_w VSS VSS] \
+    [list vc2_ns  sg13_lv_nmos 5 0.13 2   vc2_nmid vc2_on2d VSS VSS] \
     [list vc2_pi2 sg13_lv_pmos 2 0.13 1   vc2_on2d vc2_on2b VDD VDD] \
     [list vc2_ni2 sg13_lv_nmos 1 0.13 1   vc2_on2d vc2_on2b VSS VSS] \
+    [list vc2_pi1 sg13_lv_pmos 1 0.13 1   vc2_on2b ON2 VDD VDD] \
+    [list vc2_ni1 sg13_lv_nmos 0.5 0.13 1 vc2_on2b ON2 VSS VSS] \
+    [list vc2_pk  sg13_lv_pmos 1 0.13 1   vc2_kick vc2_w VDD VDD] \
+    [list vc2_nk  sg13_lv_nmos 0.5 0.13 1 vc2_kick vc2_w VSS VSS] \
+    [list vc2_nw1 sg13_lv_nmos 0.5 0.13 1 vc2_w ON2 VSS VSS] \
+    [list vc2_nw2 sg13_lv_nmos 0.5 0.13 1 vc2_w vc2_armedb VSS VSS] \
+    [list vc2_pw2 sg13_lv_pmos 2 0.13 1   vc2_w vc2_armedb vc2_wm VDD] \
+    [list vc2_pw1 sg13_lv_pmos 2 0.13 1   vc2_wm ON2 VDD VDD] \
+    [list vc2_nr1 sg13_lv_nmos 0.5 0.13 1 vc2_armedb ON2 VSS VSS] \
+    [list vc2_nr2 sg13_lv_nmos 0.5 0.13 1 vc2_armedb vc2_armed VSS VSS] \
+    [list vc2_pr2 sg13_lv_pmos 1 0.13 1   vc2_armedb vc2_armed vc2_rm VDD] \
+    [list vc2_pr1 sg13_lv_pmos 1 0.13 1   vc2_rm ON2 VDD VDD] \
+    [list vc2_ns1 sg13_lv_nmos 0.5 0.13 1 vc2_armed PH2 VSS VSS] \
+    [list vc2_ns2 sg13_lv_nmos 0.5 0.13 1 vc2_armed vc2_armedb VSS VSS] \
+    [list vc2_ps2 sg13_lv_pmos 1 0.13 1   vc2_armed vc2_armedb vc2_sm VDD] \
+    [list vc2_ps1 sg13_lv_pmos 1 0.13 1   vc2_sm PH2 VDD VDD] \
     [list wha     sg13_hv_pmos 5 0.5 2    WH VH VA WH] \
     [list whb     sg13_hv_pmos 5 0.5 2    WH VA VH WH] \
     [list vha     sg13_hv_pmos 5 0.5 8    VH V1 VA WH] \
@@ -70,37 +70,38 @@ set devices [list \
 # VC1's boost capacitor form one row above the channel; the reservoir CB sits above them.
 set flying [list \
     [list cz  28.0 1 1 vc1_z vc1_kickn] \
-    [list ch  63.0 1 1 VH VSS] \
     [list c1  57.7 4 1 V1 PH1] \
     [list ca  57.7 2 1 VA PH2] \
+    [list ch  63.0 1 1 VH VSS] \
 ]
 set reservoir [list cb 75.0 6 5 VOUT VSS]
 
 # TRACKS
 # Channel tracks from the bottom up: net and height. Nets of VC1 and VC2 lie in separate stretches of the
-# same tracks.
+# same tracks. The nets inside VC1 and VC2 and the gate controls are narrow and come first, because their
+# drops and tracks load the small devices of VC2.
 set tracks [list \
-    {vc1_off1b vc2_on2b} 1.0 \
-    {vc1_kick vc2_on2d} 1.0 \
-    {vc1_kickn vc2_sm} 1.0 \
-    {vc1_z vc2_armed} 1.0 \
-    vc2_armedb 1.0 \
-    vc2_rm 1.0 \
-    vc2_wm 1.0 \
-    vc2_w 1.0 \
-    vc2_kick 1.0 \
-    vc2_g2b 1.0 \
-    vc2_nmid 1.0 \
-    vc2_nbm 1.0 \
-    OFF1 1.0 \
-    ON2 1.0 \
-    G1 1.0 \
-    G2 1.0 \
-    W1 1.0 \
-    WA 1.0 \
-    WD 1.0 \
-    WH 1.0 \
-    VH 2.0 \
+    {vc1_off1b vc2_on2b} 0.5 \
+    {vc1_kick vc2_on2d} 0.5 \
+    {vc1_kickn vc2_sm} 0.5 \
+    {vc1_z vc2_armed} 0.5 \
+    vc2_armedb 0.5 \
+    vc2_rm 0.5 \
+    vc2_wm 0.5 \
+    vc2_w 0.5 \
+    vc2_kick 0.5 \
+    vc2_g2b 0.5 \
+    vc2_nmid 0.5 \
+    vc2_nbm 0.5 \
+    OFF1 0.5 \
+    ON2 0.5 \
+    G1 0.5 \
+    G2 0.5 \
+    W1 0.5 \
+    WA 0.5 \
+    WD 0.5 \
+    WH 0.5 \
+    VH 1.0 \
     VDD 3.0 \
     VSS 3.0 \
     V1 3.0 \
@@ -362,9 +363,6 @@ foreach net [array names drops] {
         set low [expr {min($low, $dx - $dw / 2.0)}]
         set high [expr {max($high, $dx + $dw / 2.0)}]
     }
-    if {$net in $ports} {
-        set low 0
-    }
     set span($net) [list $low $high]
     rect metal3 $low [expr {$y - $h / 2.0}] $high [expr {$y + $h / 2.0}]
 }
@@ -388,7 +386,8 @@ foreach {names height} $tracks {
 set index 1
 foreach net $ports {
     set y $track_y($net)
-    box values 0.2um [expr {$y - 0.3}]um 1.2um [expr {$y + 0.3}]um
+    set low [lindex $span($net) 0]
+    box values ${low}um [expr {$y - 0.2}]um [expr {$low + 1.0}]um [expr {$y + 0.2}]um
     label $net c metal3
     port make $index
     incr index

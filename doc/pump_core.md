@@ -1,0 +1,57 @@
+# Pump core layout
+
+The pump core is one leaf cell, pump_core, drawn by layout/pump_core.tcl in Magic with the kit's device
+generators. `make layout` runs the script in batch from the project root and writes build/gds/pump_core.gds.
+Its LVS schematic is spice/pump_core.spice, a flat copy of the CTS stage, the output stage, VC1, VC2 and the
+well selectors, without wire loads. tests/test_pump_core_netlist.py holds it to those blocks by device count
+and total width per model, so a change in a block must be made in both.
+
+![pump_core](pump_core.png)
+
+## Floorplan
+
+- Every transistor stands in one row at the bottom, fingers vertical and in the same orientation, each in its
+  own tie ring (p+ for NMOS, n+ inside the well for PMOS). The order follows the signal path: VC1, the W1
+  selector and MP1, then MA, pf and VC2, the held-rail switches, and MD with the start-up device.
+- Above the row runs a channel of horizontal Metal3 tracks, one per net. Devices reach their tracks on Metal2
+  drops and the capacitors on Metal4 drops, so the two never cross on one layer.
+- Above the channel sit VC1's boost capacitor, C1 (4 units), CA (2 units) and CH, each array with a Metal5 bar
+  joining its bottom plates and a TopMetal1 bar under it joining its top plates. VC2's 5 um boost capacitor
+  stands in the transistor row next to its latch.
+- CB (6 by 5 units of 75 um) fills the top. Its plates come down a lane on the right, VOUT on TopMetal1 and VSS
+  on Metal5.
+
+The flying capacitors have their bottom plates on the clock side (C1 on PH1, CA on PH2), and CB and CH have
+theirs on VSS. MP1's finger count is `mp1_fingers` at the top of the script.
+
+## Ports
+
+Each port is labelled on Metal3 at the left end of its track.
+
+| Port | Use |
+|---|---|
+| VDD, VSS | supply and substrate |
+| PH1, PH2 | clock phases, bottom plates of C1 and CA |
+| OFF1, ON2 | gate-control inputs of VC1 and VC2 |
+| V1, VA | pump nodes, brought out for the benches |
+| VOUT | output |
+
+## Results
+
+From `signoff run -j 2 signoff/pump_core.toml`, on the extracted layout.
+
+| Check | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Capacity into 2.50 V, a pulse every cycle (at least 40 uA) | 119.6 uA | 55.2 uA | 186.2 uA |
+| LVS | match | | |
+| LU.b and wide-line spacing, our own measurement | 0 and 0 violations | | |
+| Kit DRC | MIM.gR only | | |
+
+The same bench on the schematic gives 63.4 uA at slow_cold. The wiring load behind that difference is split in
+the failure note on VC2's wiring load. MIM.gR fails because the core holds more MIM than the kit recommends
+for a whole chip, which needs a circuit decision (see the failure note on MIM area). The cell measures about
+0.26 mm2.
+
+Run times on this machine: the script 3 s, extraction and LVS 3 s, KLayout DRC 14 to 21 s alone and up to
+105 s beside other simulations, our rule measurement 15 s, the core bench 1 to 2 minutes a corner, and the
+whole sign-off 3 minutes on two cores.

@@ -5,7 +5,7 @@ box values 0 0 0 0
 # SETTINGS
 set mp1_fingers 20                ;# MP1 at 10 um a finger
 set row_margin 2.0                ;# from a device's outline to its slot edge
-set channel_bottom 7.0                ;# clear of the highest tie-ring via
+set channel_bottom 7.0            ;# clear of the highest tie-ring via
 set track_space 0.6
 
 # DEVICES
@@ -125,6 +125,7 @@ proc via {kind x y width height {grow 0.06}} {
     set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6} $kind]
     set w [expr {$width / 2.0}]
     set h [expr {$height / 2.0}]
+    # TopMetal1 must enclose TopVia1 by 0.42 um.
     set top_grow [expr {$kind eq "via5" ? 0.45 : $grow}]
     rect $lower [expr {$x - $w - $grow}] [expr {$y - $h - $grow}] [expr {$x + $w + $grow}] [expr {$y + $h + $grow}]
     rect $upper [expr {$x - $w - $top_grow}] [expr {$y - $h - $top_grow}] [expr {$x + $w + $top_grow}] [expr {$y + $h + $top_grow}]
@@ -150,7 +151,7 @@ proc outline {name} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# Every vertical that drops to a track: net -> list of {x width layer}
+# Every vertical that drops to a track: net -> list of {x width layer start}
 array set drops {}
 proc drop {net x width layer top} {
     global drops
@@ -163,6 +164,8 @@ proc drop {net x width layer top} {
 proc transistor {name model w l nf drain gate source bulk x} {
     set single [expr {$nf == 1}]
     set strip_via [expr {$single ? 0 : 60}]
+    # Gate contacts at both ends: without the bottom ones the generator's pSD stops short of the gate
+    # (pSD.i, pSD.j).
     box values 0 0 0 0
     magic::gencell sg13g2::$model $name w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 \
         viagate 100 viasrc $strip_via viadrn $strip_via
@@ -170,6 +173,7 @@ proc transistor {name model w l nf drain gate source bulk x} {
     set cx [expr {$x + $width / 2.0}]
     place $name $cx 0
 
+    # Finger pitch and tie-ring offsets as the generator draws them
     set pitch [expr {$l + 0.38}]
     set half [expr {$nf * $pitch / 2.0}]
     set ring_left [expr {$cx - $half - 0.51}]

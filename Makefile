@@ -12,7 +12,7 @@ all: netlists rtl saves layout
 setup: python-setup
 	apt-get update -qq
 	apt-get install -y -qq patch make >/dev/null
-	for tool in xschem ngspice iverilog vvp openroad yosys signoff; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
+	for tool in xschem ngspice iverilog vvp openroad yosys magic signoff; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
 
 netlists: $(NETLISTS)
 

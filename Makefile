@@ -4,7 +4,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 SPICE    := $(wildcard spice/*.spice)
 export TMPDIR := /tmp
 
-.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout layout-png layout-rules
+.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout layout-png layout-rules crossings
 
 all: netlists rtl saves layout
 
@@ -77,6 +77,11 @@ test: python-setup
 
 signoff: setup all
 	signoff run signoff/gibcts.toml
+	signoff run signoff/pump_core.toml
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossings of the ranges, outside the sign-off; writes doc/crossings.md.
+crossings: all
+	python3 scripts/crossings.py

@@ -6,8 +6,8 @@ gibcts pump core capacity: the drawn core clocked every cycle into VOUT held at 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY AND INPUTS
-vsup vsupply 0 {vdd}
-rsup vsupply vdd 0.5
+* An ideal supply, as in the pump-core bench of the schematic: 0.5 ohm with no decoupling stopped the run.
+vsup vdd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclk clk_source clk 50
 vpump pump 0 {vdd}
@@ -29,9 +29,9 @@ vout_source vout_hold 0 2.5
 
 .control
 set num_threads=1
-* Gear integration: trapezoidal integration stopped this bench at fast_hot with "timestep too small".
-option method=gear
-tran 0.2n 1.5u
+* Steps of at most 50 ps, as in the pump-core bench of the schematic: longer steps jumped over the phase
+* drivers' edges and the run stopped with "timestep too small".
+tran 0.2n 1.5u 0 0.05n
 let delivered = i(vout_source)
 let supply = -i(vsup)
 let ph1 = v(ph1)

@@ -3,7 +3,7 @@ snap internal
 box values 0 0 0 0
 
 # SETTINGS
-set mp1_fingers 20                ;# MP1 at 10 um a finger
+set mp1_fingers 12                ;# MP1 at 10 um a finger
 set row_margin 2.0                ;# from a device's outline to its slot edge
 set channel_bottom 7.0            ;# clear of the highest tie-ring via
 set track_space 0.6
@@ -17,18 +17,18 @@ set devices [list \
     [list vc1_ni1 sg13_lv_nmos 1 0.13 1   vc1_off1b OFF1 VSS VSS] \
     [list vc1_pi2 sg13_lv_pmos 4 0.13 1   vc1_kick vc1_off1b VDD VDD] \
     [list vc1_ni2 sg13_lv_nmos 2 0.13 1   vc1_kick vc1_off1b VSS VSS] \
-    [list vc1_pk  sg13_lv_pmos 4 0.13 1   vc1_kickn vc1_kick VDD VDD] \
-    [list vc1_nk  sg13_lv_nmos 2 0.13 1   vc1_kickn vc1_kick VSS VSS] \
+    [list vc1_pk  sg13_lv_pmos 4 0.13 4   vc1_kickn vc1_kick VDD VDD] \
+    [list vc1_nk  sg13_lv_nmos 4 0.13 2   vc1_kickn vc1_kick VSS VSS] \
     [list vc1_ndn sg13_hv_nmos 5 0.6 2    G1 vc1_off1b VSS VSS] \
     [list vc1_pcl sg13_hv_pmos 1 0.5 1    vc1_z G1 V1 W1] \
-    [list vc1_pup sg13_hv_pmos 5 0.5 8    G1 vc1_z V1 W1] \
+    [list vc1_pup sg13_hv_pmos 6 0.5 4    G1 vc1_z V1 W1] \
     [list w1a     sg13_hv_pmos 5 0.5 2    W1 V1 VDD W1] \
     [list w1b     sg13_hv_pmos 5 0.5 2    W1 VDD V1 W1] \
     [list mp1     sg13_hv_pmos 10 0.5 $mp1_fingers V1 G1 VDD W1] \
-    [list ma      sg13_hv_pmos 10 0.5 3   VA G2 V1 WA] \
+    [list ma      sg13_hv_pmos 10 0.5 2   VA G2 V1 WA] \
     [list waa     sg13_hv_pmos 5 0.5 2    WA VA V1 WA] \
     [list wab     sg13_hv_pmos 5 0.5 2    WA V1 VA WA] \
-    [list pf      sg13_hv_pmos 5 0.5 12   G2 V1 VA WH] \
+    [list pf      sg13_hv_pmos 5 0.5 8    G2 V1 VA WH] \
     [list vc2_nc  sg13_hv_nmos 5 0.6 6    G2 VDD vc2_nmid VSS] \
     [list vc2_pa  sg13_hv_pmos 6 0.5 1    G2 vc2_g2b VH VH] \
     [list vc2_pb  sg13_hv_pmos 1 1.0 1    vc2_g2b G2 VH VH] \
@@ -69,7 +69,7 @@ set devices [list \
 # name, unit side, columns, rows, top plate net, bottom plate net. The flying capacitors, the held rail and
 # VC1's boost capacitor form one row above the channel; the reservoir CB sits above them.
 set flying [list \
-    [list cz  28.0 1 1 vc1_z vc1_kickn] \
+    [list cz  22.0 1 1 vc1_z vc1_kickn] \
     [list c1  57.7 4 1 V1 PH1] \
     [list ca  57.7 2 1 VA PH2] \
     [list ch  63.0 1 1 VH VSS] \

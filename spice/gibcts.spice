@@ -1,8 +1,7 @@
 * gibcts: regulated 2.50 V charge-pump supply, top level
 
 .include clkgen.spice
-.include cts_stage.spice
-.include out_stage.spice
+.include pump_core.spice
 .include sense.spice
 .include trim_logic.spice
 
@@ -10,8 +9,7 @@
 
 * ANALOG BLOCKS
 xclkgen VDD VSS CLK READY PUMP PH1 PH2 OFF1 ON2 CMPCLK SCLK clkgen
-xcts VDD VSS PH1 OFF1 V1 cts_stage
-xout VDD VSS V1 PH2 ON2 VA VOUT out_stage
+xcore VDD VSS PH1 OFF1 PH2 ON2 V1 VA VOUT pump_core
 xsense VDD VSS VOUT VREF CAL CMPCLK T5 T4 T3 T2 T1 T0 PUMP sense
 
 * CALIBRATION LOGIC
@@ -23,4 +21,7 @@ Cw_pump PUMP VSS 10f
 Cw_cmpclk CMPCLK VSS 10f
 Cw_cal CAL VSS 10f
 Cw_ready READY VSS 10f
+* PH1 and PH2 from the drivers to the core's bottom-plate bars, about 150 um of 10 um Metal5
+Cw_ph1 PH1 VSS 30f
+Cw_ph2 PH2 VSS 30f
 .ends gibcts

@@ -3,7 +3,7 @@
 .subckt pump_core VDD VSS PH1 OFF1 PH2 ON2 V1 VA VOUT
 
 * CTS STAGE
-xmp1 V1 G1 VDD W1 sg13_hv_pmos w=200u l=0.5u ng=20
+xmp1 V1 G1 VDD W1 sg13_hv_pmos w=120u l=0.5u ng=12
 xw1a W1 V1 VDD W1 sg13_hv_pmos w=10u l=0.5u ng=2
 xw1b W1 VDD V1 W1 sg13_hv_pmos w=10u l=0.5u ng=2
 xc1_1 V1 PH1 cap_cmim w=57.7u l=57.7u
@@ -16,22 +16,22 @@ xvc1_pi1 vc1_off1b OFF1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xvc1_ni1 vc1_off1b OFF1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xvc1_pi2 vc1_kick vc1_off1b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 xvc1_ni2 vc1_kick vc1_off1b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xvc1_pk vc1_kickn vc1_kick VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-xvc1_nk vc1_kickn vc1_kick VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xvc1_cz vc1_z vc1_kickn cap_cmim w=28u l=28u
-xvc1_pup G1 vc1_z V1 W1 sg13_hv_pmos w=40u l=0.5u ng=8
+xvc1_pk vc1_kickn vc1_kick VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xvc1_nk vc1_kickn vc1_kick VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xvc1_cz vc1_z vc1_kickn cap_cmim w=22u l=22u
+xvc1_pup G1 vc1_z V1 W1 sg13_hv_pmos w=24u l=0.5u ng=4
 xvc1_pcl vc1_z G1 V1 W1 sg13_hv_pmos w=1u l=0.5u ng=1
 xvc1_ndn G1 vc1_off1b VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2
 
 * OUTPUT STAGE
-xma VA G2 V1 WA sg13_hv_pmos w=30u l=0.5u ng=3
+xma VA G2 V1 WA sg13_hv_pmos w=20u l=0.5u ng=2
 xwaa WA VA V1 WA sg13_hv_pmos w=10u l=0.5u ng=2
 xwab WA V1 VA WA sg13_hv_pmos w=10u l=0.5u ng=2
 xmd VOUT V1 VA WD sg13_hv_pmos w=100u l=0.5u ng=10
 xwda WD VOUT VA WD sg13_hv_pmos w=10u l=0.5u ng=2
 xwdb WD VA VOUT WD sg13_hv_pmos w=10u l=0.5u ng=2
 xms VOUT VOUT VA WD sg13_hv_pmos w=20u l=0.5u ng=4
-xpf G2 V1 VA WH sg13_hv_pmos w=60u l=0.5u ng=12
+xpf G2 V1 VA WH sg13_hv_pmos w=40u l=0.5u ng=8
 xca_1 VA PH2 cap_cmim w=57.7u l=57.7u
 xca_2 VA PH2 cap_cmim w=57.7u l=57.7u
 

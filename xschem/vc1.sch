@@ -35,7 +35,7 @@ C {lab_pin.sym} 460 -100 0 0 {name=l17 lab=kick}
 C {lab_pin.sym} 500 -130 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 500 -70 0 1 {name=l19 lab=kickn}
 C {lab_pin.sym} 500 -100 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 0 {name=nk l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 0 {name=nk l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 100 0 0 {name=l21 lab=kick}
 C {lab_pin.sym} 500 70 0 1 {name=l22 lab=kickn}
 C {lab_pin.sym} 500 130 0 1 {name=l23 lab=VSS}

@@ -48,22 +48,39 @@ on a fresh clone of this version (SIGNOFF OPEN). signoff/pending says which rows
 
 Two commands do all set-up and work on a fresh machine:
 
-    make signoff     # installs what is missing, builds from source, runs `signoff run signoff/gibcts.toml`
-    make test        # the measurement code's tests (pytest)
+    make signoff     # set-up, a build from source, then `signoff run` on signoff/gibcts.toml and signoff/pump_core.toml
+    make test        # set-up of the Python packages, then the measurement code's tests (pytest)
 
-`make layout-rules` measures LU.b and the wide-line spacing of the drawn pump core (build/gds/pump_core.gds)
-with our own script, apart from the kit's DRC deck.
+The set-up installs the Python packages pytest, numpy and klayout with pip, and patch and make with apt. It
+installs no EDA tool and no kit: it stops with "missing: TOOL" when one of these is not on PATH.
 
-`bash .ci/run` is what CI runs: set-up, `make test`, a clean build and the whole sign-off, then the pending
-list. The project needs the `signoff` command (`signoff help`). Only SIGNOFF PASS, its last line, is signed
-off; SIGNOFF OPEN means that everything that failed is on the pending list.
+| Tool or variable | Used for |
+|---|---|
+| xschem | netlists of the leaf cells (xschem/) |
+| ngspice | every analog bench |
+| iverilog, vvp | the trim logic's benches, and the logic inside whole-circuit runs (d_cosim) |
+| yosys, openroad | the flow of trim_sar on the kit's standard cells (flow/run.sh) |
+| magic | draws the pump core from layout/pump_core.tcl |
+| signoff | the sign-off, which runs KLayout, Magic and Netgen for DRC, extraction and LVS |
+| PDK_ROOT | folder that holds the ihp-sg13g2 kit |
+| FLOW_HOME | OpenROAD-flow-scripts, for the flow |
+
+`bash .ci/run` is what CI runs: set-up, `make test`, a clean build, the whole sign-off of both
+configurations, then the pending list. The project needs the `signoff` command (`signoff help`). Only SIGNOFF
+PASS, its last line, is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Other targets: `make layout` writes build/gds/pump_core.gds, `make layout-png` the plot in doc/,
+`make layout-rules` measures LU.b and the wide-line spacing of the drawn core with our own script, and
+`make crossings` runs each block's shortest bench at the crossings of the ranges (doc/crossings.md).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells; xschem/gen/ holds the short scripts that type out the generated ones |
-| spice/ | hand-written blocks (clkgen, cts_stage, out_stage, sense, trim_logic) and the gibcts top |
+| spice/ | hand-written blocks (clkgen, cts_stage, out_stage, sense, trim_logic), the drawn core's schematic (pump_core) and the gibcts top |
+| layout/ | the Magic script of the pump core and its plot script |
+| scripts/ | the crossings run |
 | rtl/, tb/ | trim_sar.sv and its Icarus benches |
 | benches/ | plain ngspice decks |
 | measure/ | Python measurement code for the benches' post scripts, and the layout rule check |

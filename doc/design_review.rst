@@ -115,14 +115,15 @@ Second review
        because a capacitor DAC's step follows the input pair's I/gm while the offset does not.
      - medium
      - The trim step is measured at each corner so that its drift is known and budgeted.
-     - The sense bench prints the trim step at every corner (0.77 to 1.29 mV in the CI sign-off, slow_cold to fast_hot). A bench that calibrates at one extreme and
-       measures at the other is not built yet and is listed as pending.
+     - The sense bench prints the trim step at every corner (0.77 to 1.29 mV in the CI sign-off, slow_cold to
+       fast_hot). The trim_drift bench calibrates at -20 C and 1.08 V and at 85 C and 1.32 V, holds each code
+       at the other extreme and reads the threshold there (row trim_drift).
    * - 13
      - The trim bench's threshold error leaves out the mean's offset above the threshold (about half
        the ripple), so a chip with both errors can sit outside 2.50 V plus or minus 60 mV while both
        rows pass.
      - medium
-     - trim.vout_error is to become the predicted mean output: each sample's threshold plus the
-       mean-to-threshold offset of the regulate bench at the same corner.
-     - Not built yet: signoff runs each bench alone and shares no figures between them, so the offset
-       must come from the model's projection. Listed as pending.
+     - Each sample's mean output is predicted as its threshold plus the offset of the regulate bench's
+       mean above the threshold of the circuit without mismatch, at the same corner and the worse load.
+     - Goals mean_output_high_v and mean_output_low_v add the figures of the trim and regulate rows at
+       typ, so no bench reads another's results.

@@ -117,7 +117,7 @@ Second review
      - The trim step is measured at each corner so that its drift is known and budgeted.
      - The sense bench prints the trim step at every corner (0.77 to 1.29 mV in the CI sign-off, slow_cold to
        fast_hot). The trim_drift bench calibrates at -20 C and 1.08 V and at 85 C and 1.32 V, holds each code
-       at the other extreme and reads the threshold there (row trim_drift).
+       at the other extreme and reads the threshold there (rows trim_drift_hot and trim_drift_cold).
    * - 13
      - The trim bench's threshold error leaves out the mean's offset above the threshold (about half
        the ripple), so a chip with both errors can sit outside 2.50 V plus or minus 60 mV while both

@@ -197,9 +197,7 @@ def drift(bench):
     for extreme, code in codes.items():
         common.figure(f"code_{extreme}", signed(code))
     for found, measured in (("cold", "hot"), ("hot", "cold")):
-        error = bench.held(measured, codes[found]) - NOMINAL
-        common.figure(f"vout_error_{measured}", error)
-        common.figure("vout_error", error)
+        common.figure(f"vout_error_{measured}", bench.held(measured, codes[found]) - NOMINAL)
 
 
 def draw_check(bench):

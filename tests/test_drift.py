@@ -165,17 +165,12 @@ class FakeBench:
 
 def test_each_code_is_held_at_the_other_extreme(capsys):
     drift.drift(FakeBench())
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n") if "vout_error =" not in line)
-    assert int(lines["code_cold"]) == 5 and int(lines["code_hot"]) == -3
-    assert float(lines["vout_error_hot"]) == pytest.approx(0.021)
-    assert float(lines["vout_error_cold"]) == pytest.approx(-0.032)
-
-
-def test_both_directions_are_judged(capsys):
-    drift.drift(FakeBench())
-    judged = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.split("\n") if line.startswith("vout_error =")]
-    assert judged == pytest.approx([0.021, -0.032])
-    assert not any(math.isnan(value) for value in judged)
+    printed = [line.split(" = ") for line in capsys.readouterr().out.strip().split("\n")]
+    assert [name for name, _ in printed] == ["code_cold", "code_hot", "vout_error_hot", "vout_error_cold"]
+    values = dict(printed)
+    assert int(values["code_cold"]) == 5 and int(values["code_hot"]) == -3
+    assert float(values["vout_error_hot"]) == pytest.approx(0.021)
+    assert float(values["vout_error_cold"]) == pytest.approx(-0.032)
 
 # HELD THRESHOLD
 

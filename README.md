@@ -64,7 +64,7 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | xschem/ | leaf cells; xschem/gen/ holds the short scripts that type out the generated ones |
 | spice/ | hand-written blocks (clkgen, cts_stage, out_stage, sense, trim_logic) and the gibcts top |
-| rtl/, tb/ | trim_sar.sv and its Icarus benches |
+| rtl/, tb/ | trim_sar.sv, its Icarus benches and the stand-in that holds one trim code |
 | benches/ | plain ngspice decks |
 | measure/ | Python measurement code for the benches' post scripts, and the layout rule check |
 | flow/ | the OpenROAD run of trim_sar |
@@ -87,3 +87,65 @@ The planted fault's rerun of the start-up at typ took 4 minutes of that.
 | core (1.5 us) | 3 | 0.3 |
 | sense (3.4 us, three copies) | 3 | 0.8 |
 | logic, reset, flow (Icarus and OpenROAD) | 1 each | under 2 |
+
+## Trim across the ranges
+
+The comparator's offset is trimmed once, at enable, and trim_sar holds the code until EN falls. The trim step
+follows the input pair's I/gm while the offset does not, so a code found cold leaves an error once the chip is
+hot (design review, case 12). The bench trim_drift measures that error, and two goals check the mean output
+that each trimmed sample would give (case 13).
+
+### Trim drift
+
+trim_drift is a command bench (measure/drift.py) that writes its own decks from benches/trim_drift.sp. The deck
+is the trim bench's circuit instance for instance (divider, sense block, clock generator at rest, trim_sar
+through d_cosim), so one seed draws the same mismatch in both, and a test keeps the two decks equal. For each
+mismatch sample at typical process it:
+
+- calibrates with trim_sar at -20 C and 1.08 V, and again at 85 C and 1.32 V;
+- holds each code at the other extreme with a stand-in for the logic (tb/trim_hold.sv), while VOUT rises in
+  16 mV steps a comparison and then, around the crossing, in 3.3 mV steps as on the trim bench;
+- prints the threshold error against 2.50 V in each direction (vout_error_hot, vout_error_cold).
+
+Rows trim_drift_hot and trim_drift_cold hold the mean and 3 sigma of each to the specification's 60 mV. A sample
+takes six decks and 2.3 to 2.8 CPU minutes here (about 1.15 times a trim run), so the rows take the first six
+seeds of the trim bench's twelve. The thresholds are read on a 3.3 mV grid, so samples often agree to the microvolt.
+
+| Seed | Code cold / hot | Error at 85 C, 1.32 V (cold code) | Error at -20 C, 1.08 V (hot code) | Trim bench error, typ |
+|---|---|---|---|---|
+| 1 | 0 / 0 | +4.9 mV | +1.6 mV | +2.3 mV |
+| 2 | 0 / 0 | +4.9 mV | +1.6 mV | +2.3 mV |
+| 3 | +3 / +1 | +11.6 mV | +1.6 mV | -1.1 mV |
+| 4 | 0 / 0 | +4.9 mV | +5.0 mV | +5.6 mV |
+| 5 | +3 / +3 | +4.9 mV | -1.7 mV | -1.1 mV |
+| 6 | 0 / 0 | +14.9 mV | +15.0 mV | +12.3 mV |
+
+Runs: `signoff sim signoff/gibcts.toml trim trim_drift --corner typ -j 2` for the table, and
+`signoff sim signoff/gibcts.toml trim_drift --corner typ -j 2` for the rows, schematic, with the same
+figures. Both rows are met: mean plus 3 sigma is 21.0 mV hot (7.7 + 3 x 4.4 mV) and 21.4 mV cold
+(3.9 + 3 x 5.8 mV), against 60 mV.
+
+The decks of one sample must share one draw, because the code is found in one deck and held in another. The
+bench trim_drift_draw, which no row runs, calibrates at each extreme and then ramps VOUT with trim_sar still
+holding its code, and ramps again with the stand-in holding the same code. With
+`signoff sim signoff/gibcts.toml trim_drift_draw --corner typ --samples 2`, seeds 1 and 2 gave the same
+threshold at -20 C (within 0.2 uV) and thresholds one 3.3 mV step apart at 85 C. We read the step at 85 C as
+a threshold that lies close to a grid level, because the two ramps start at different times after enable.
+
+### Mean output after trim
+
+The mean output of a trimmed sample is predicted as the regulate bench's mean plus the sample's trim threshold
+less the threshold of the circuit without mismatch, all at typical. Both thresholds come from the trim bench,
+so the prediction keeps the loop's own offset above its threshold (ripple, loop delay, kickback) and adds only
+what mismatch moves. The stretch rows trim_threshold_high, trim_threshold_low, trim_threshold_nominal,
+vout_mean_typ_high and vout_mean_typ_low carry the parts, and the goals judge the sums.
+
+| Goal | Sum | Value | Limit |
+|---|---|---|---|
+| mean_output_high_v | 2.5140 (no load) + 2.5123 - 2.5056 V | 2.521 V | 2.44 to 2.56 V |
+| mean_output_low_v | 2.5004 (40 uA) + 2.4989 - 2.5056 V | 2.494 V | 2.44 to 2.56 V |
+
+Runs: `signoff sim signoff/gibcts.toml regulate --corner typ` and
+`signoff sim signoff/gibcts.toml trim trim_drift --corner typ -j 2`, schematic, added by hand. The goals are
+evaluated only by `signoff run`, which was not made for these figures. The regulate figures will move with the
+pump core that is being redrawn, and the goals with them.

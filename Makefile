@@ -32,11 +32,16 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	iverilog -g2012 -o $@ $<
 
 # The stress check reads every MOS terminal net of the whole run, and nothing else is saved.
-saves: build/stress/startup.save build/stress/supply.save
+saves: build/stress/startup.save build/stress/supply.save build/stress/clkgen.save
 
 build/stress/startup.save: benches/startup.sp $(SPICE) $(NETLISTS) measure/netlist.py
 	@mkdir -p build/stress
 	python3 -m measure.netlist $< --cells $(NETLISTS) --extra vout en xdut.cal xdut.ph1 xdut.ph2 > $@
+
+# The clock generator bench checks the clock generator's own devices.
+build/stress/clkgen.save: benches/clkgen.sp $(SPICE) $(NETLISTS) measure/netlist.py
+	@mkdir -p build/stress
+	python3 -m measure.netlist $< --cells $(NETLISTS) --under xlogic xdrv1 xdrv2 > $@
 
 build/stress/supply.save: benches/supply.sp $(SPICE) $(NETLISTS) measure/netlist.py
 	@mkdir -p build/stress

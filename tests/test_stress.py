@@ -42,6 +42,14 @@ def test_a_wrong_port_count_and_a_missing_include_fail(tmp_path):
         netlist.devices(deck(tmp_path, DECK + ".include nothing_here.spice\n"))
 
 
+def test_only_the_devices_under_the_named_instances_are_kept(tmp_path):
+    found = netlist.devices(deck(tmp_path))
+    assert sorted(device.name for device in netlist.under(found, ["xdut.x2"])) == ["xdut.x2.xm1", "xdut.x2.xm2", "xdut.x2.xm3"]
+    # A prefix matches whole instance names only
+    with pytest.raises(netlist.NetlistError):
+        netlist.under(found, ["xdut.x"])
+
+
 def plot_for(devices, levels, time):
     plot = {"time": time}
     for net in netlist.save_list(devices):

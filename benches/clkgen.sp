@@ -57,7 +57,7 @@ cw_sclk sclk 0 10f
 .ic v(v1)={vdd} v(va)=2.5 v(xout.vh)=2.5
 
 .save v(vdd) v(cmpclk) v(pump) v(xlogic.want) v(xlogic.latch_open) v(ph1) v(ph2) v(off1) v(on2) i(vlogic)
-.save i(vdrivers)
+.save i(vdrivers) i(vpump_source)
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ NANO = 1e9
 PICO = 1e12
 DECISION = "xlogic.want"          # the latch's input
 GATE = "xlogic.latch_open"        # the latch closes on its falling edge
-METERS = {"logic": "i(vlogic)", "drivers": "i(vdrivers)"}
+METERS = {"logic": "i(vlogic)", "drivers": "i(vdrivers)", "delivered": "i(vpump_source)"}
 CLOCK_GENERATOR = ("xlogic", "xdrv1", "xdrv2")
 # Outputs in the order of a pumped cycle, and the names of the steps between them
 EDGES = (("off1", 1), ("ph1", 1), ("ph2", -1), ("on2", 1), ("on2", -1), ("ph2", 1), ("ph1", -1), ("off1", -1))
@@ -84,12 +84,21 @@ def figures(plot, vdd, start):
         "decision_delay_ns": max(delays) * NANO,
         "cmp_after_ph2_ns": min(after_ph2) * NANO,
     }
-    for part in METERS:
+    for part in ("logic", "drivers"):
         values[f"q_{part}_pumped_pc"] = float(np.mean(charge[part, True])) * PICO
         values[f"q_{part}_skipped_pc"] = float(np.mean(charge[part, False])) * PICO
+
+    # PER PULSE OVER THE RECORD
+    # A transfer into VOUT runs on past the next comparison, so these sum every window. The PH1 and PH2 drivers
+    # pass twice the delivered charge to the flying capacitors, and their excess over that is what the drivers
+    # and the pump's own controls and parasitics take.
+    pulses = len(charge["logic", True])
+    per_pulse = {part: (sum(charge[part, True]) + sum(charge[part, False])) / pulses * PICO for part in ("drivers", "delivered")}
+    values["q_delivered_pc"] = per_pulse["delivered"]
+    values["q_drivers_excess_pc"] = per_pulse["drivers"] - 2 * per_pulse["delivered"]
     for name, step in zip(STEPS, np.mean(steps, axis=0)):
         values[f"step_{name}_ns"] = float(step) * NANO
-    values["pulses"] = len(charge["logic", True])
+    values["pulses"] = pulses
     values["skips"] = len(charge["logic", False])
     values["broken_cycles"] = broken
     return values

@@ -21,6 +21,7 @@ RISING = (0, 2.5, 5, 7.5)
 FALLING = (28, 33, 36.5, 39)
 LOGIC_PC = {True: 0.5, False: 0.2}
 DRIVERS_PC = {True: 6.0, False: 0.1}
+DELIVERED_PC = {True: 2.5, False: 0.2}
 
 
 def edge(moment, before, after, width=0.1 * NS):
@@ -41,7 +42,7 @@ def gate_plot(delays=3 * NS, close=5 * NS, decisions=DECISIONS, cut=None):
     count = len(decisions)
     delays = np.broadcast_to(delays, count)
     waves = {name: [] for name in ("cmpclk", "xlogic.want", "xlogic.latch_open", "off1", "ph1", "ph2", "on2",
-                                   "i(vlogic)", "i(vdrivers)")}
+                                   "i(vlogic)", "i(vdrivers)", "i(vpump_source)")}
     rest = {"off1": 0, "ph1": 0, "ph2": VDD, "on2": 0}
     waves["xlogic.want"] = [(0, 0)]
     for name, level in rest.items():
@@ -66,6 +67,7 @@ def gate_plot(delays=3 * NS, close=5 * NS, decisions=DECISIONS, cut=None):
                     waves[name] += edge(begin + step * NS, high, low)
         waves["i(vlogic)"] += lump(begin + 1 * NS, LOGIC_PC[bool(gated)] * 1e-12)
         waves["i(vdrivers)"] += lump(begin + 6 * NS, DRIVERS_PC[bool(gated)] * 1e-12)
+        waves["i(vpump_source)"] += lump(begin + 34 * NS, DELIVERED_PC[bool(gated)] * 1e-12)
     waves["xlogic.latch_open"] = [(0, VDD)] + waves["xlogic.latch_open"]
     end = FIRST + count * PERIOD + 5 * NS
     corners = [moment for wave in waves.values() for moment, _ in wave]
@@ -91,6 +93,11 @@ def test_a_gate_that_closes_after_the_decision_gives_known_figures():
     assert values["q_logic_skipped_pc"] == pytest.approx(LOGIC_PC[False], rel=1e-3)
     assert values["q_drivers_pumped_pc"] == pytest.approx(DRIVERS_PC[True], rel=1e-3)
     assert values["q_drivers_skipped_pc"] == pytest.approx(DRIVERS_PC[False], rel=1e-3)
+    # Four pulses and three skips: the skipped windows' charge counts towards the pulses
+    assert values["q_delivered_pc"] == pytest.approx(DELIVERED_PC[True] + 3 / 4 * DELIVERED_PC[False], rel=1e-3)
+    drivers = DRIVERS_PC[True] + 3 / 4 * DRIVERS_PC[False]
+    assert values["q_drivers_excess_pc"] == pytest.approx(drivers - 2 * values["q_delivered_pc"], rel=1e-3)
+    assert values["q_drivers_excess_pc"] == pytest.approx(0.775, rel=1e-3)
     assert values["cmp_after_ph2_ns"] == pytest.approx(50 - FALLING[1], abs=0.01)
     assert values["step_ph1_ph2_ns"] == pytest.approx(2.5, abs=0.01)
     assert values["step_on2_width_ns"] == pytest.approx(FALLING[0] - 5 - RISING[3], abs=0.01)

@@ -40,6 +40,37 @@ def test_regulate_counts_a_burst_of_two():
     assert values["limit_cycles"] == 5
 
 
+def burst_plot(lengths, gap_cycles=3, vdd=1.2):
+    """Bursts of the given numbers of pulses, each followed by gap_cycles skipped cycles."""
+    starts, cycle = [], 0
+    for length in lengths:
+        starts += [(cycle + pulse) * PERIOD + 5e-9 for pulse in range(length)]
+        cycle += length + gap_cycles
+    time = np.arange(0, cycle * PERIOD + 200e-9, 0.5e-9)
+    return {"time": time, "vout": 2.50 + 0.01 * np.sin(time / PERIOD), "i(vsup)": np.full_like(time, -150e-6),
+            "i(vload)": np.full_like(time, 40e-6), "xdut.ph2": pulse_train(time, starts, vdd)}
+
+
+@pytest.mark.parametrize("lengths", [(1, 3, 1, 1, 2, 1), (1, 2, 1, 1, 3, 1)])
+def test_regulate_finds_the_longest_burst_in_either_order(lengths):
+    values = regulate.figures(burst_plot(lengths), 1.2, 0.0)
+    assert values["burst_max"] == 3
+    assert values["limit_cycles"] == 5
+
+
+def test_regulate_counts_no_burst_after_the_last_whole_limit_cycle():
+    # The record may cut the last burst short, so the window ends where it starts.
+    values = regulate.figures(burst_plot((1, 1, 1, 1, 4), gap_cycles=2), 1.2, 0.0)
+    assert values["burst_max"] == 1
+
+
+def test_regulate_reads_a_missing_pulse_record_as_a_failure():
+    plot = burst_plot((1, 1, 1, 1, 1))
+    del plot["xdut.ph2"]
+    with pytest.raises(rawfile.RawError):
+        regulate.figures(plot, 1.2, 0.0)
+
+
 def test_regulate_reads_a_pump_that_never_skips_over_the_whole_window():
     plot = regulate_plot(burst=60, gap_cycles=0, cycles=1)
     plot["vout"] = np.linspace(2.40, 2.30, len(plot["time"]))

@@ -25,8 +25,10 @@ First review
      - high
      - The comparator fires at a fixed point of every cycle, well after PH2 rises, and its latched
        decision is ready before the next cycle's first edge.
-     - regulate bench prints burst_max beside ripple_pp. The comparator fires on the rising clock edge,
-       about 20 ns after PH2 rose, and the pulse gate closes one delay cell later.
+     - The comparator fires on the rising clock edge, 14 to 17 ns after PH2 rose, and the pulse gate
+       closes about 5 ns later, at least 1.3 ns after the decision (rows clkgen_gate_margin and
+       clkgen_next_cycle). The regulate bench prints the longest burst (rows burst_max and
+       burst_max_slow_cold).
    * - 2
      - VC2 referred to VDD has no supply when VA falls to VOUT minus VDD in phase B, so G2 sticks and
        MA moves no charge at slow_cold, or conducts backwards where it does switch.

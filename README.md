@@ -44,6 +44,19 @@ on a fresh clone of this version (SIGNOFF OPEN). signoff/pending says which rows
 | Sense: trim step, VDD current | 0.6 to 1.5 mV, at most 4 uA | 1.03 mV, 1.4 uA | 0.77 mV, 1.2 uA | 1.29 mV, 1.6 uA | met |
 | Model rows | | | | | not built |
 
+The pulse gate was mended after that run, so that each comparison gates the cycle that starts just after it
+(failure note on the pulse gate). These figures come from `signoff sim` runs of this version, one bench and one
+corner at a time. The regulate bench was run once, at typ and 40 uA, where it also gave a mean of 2.4999 V, a
+ripple of 29.0 mV and an efficiency of 42.7 %.
+
+| Row | Limit | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Gate latch closes after the decision (clkgen_gate_margin) | at least 1 ns | 1.73 ns | 1.36 ns | 2.29 ns | met |
+| Each cycle follows the comparison just before it (clkgen_next_cycle) | 1 | 1 | 1 | 1 | met |
+| Longest burst at 40 uA (burst_max, burst_max_slow_cold) | at most 1; 2 at slow_cold | 2 | not run | not run | missed at typ |
+| Pump core: edge order, least dead time | in order, at least 1 ns | 1.45 ns | 1.33 ns | 1.75 ns | met |
+| Pump core: overhead per pulse | at most 5 pC | 7.98 pC | 7.26 pC | 10.17 pC | missed |
+
 ## Running it
 
 Two commands do all set-up and work on a fresh machine:
@@ -85,5 +98,6 @@ The planted fault's rerun of the start-up at typ took 4 minutes of that.
 | supply (10 us) | 3 | 5 to 8 |
 | trim (4.8 us, 12 mismatch samples at typ) | 12 | 1.5 |
 | core (1.5 us) | 3 | 0.3 |
+| clkgen (threshold search of eight 80 ns runs, then 0.9 us) | 3 | 1.2 to 2, by hand with other runs beside it |
 | sense (3.4 us, three copies) | 3 | 0.8 |
 | logic, reset, flow (Icarus and OpenROAD) | 1 each | under 2 |

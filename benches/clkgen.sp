@@ -22,8 +22,8 @@ vlow low 0 0
 * The search below sets vbase to the threshold, and the first two comparisons are made there. vstep then moves
 * VOUT by the overdrive either side of it at each falling clock edge, half a cycle before the comparison: pump,
 * skip, skip, pump, pump, skip, pump, three skips, three pumps, skip, pump, skip.
-* The tap lags a VOUT step: 25 ns after a 12 mV step the threshold has moved by a quarter of it in the direction
-* of the step. 10 mV either side therefore leaves 3.5 to 6 mV, 1 to 2 mV at the comparator input, as in the
+* The comparator's threshold moves 3 to 10 mV at VOUT towards its last decision, so 10 mV either side of the
+* searched threshold leaves a few millivolts after each change, 1 to 2 mV at the comparator input, as in the
 * sense bench's ramp.
 .param overdrive=10m
 vbase vout_base 0 2.5

@@ -32,7 +32,9 @@ cready ready 0 10f
 
 .ic v(vout)=0 v(xdut.v1)=0 v(xdut.va)=0
 
-.tran 0.5n {tstop} uic
+* Steps are capped at 0.25 ns: a 0.5 ns step into a comparison during calibration stopped the run with
+* "timestep too small".
+.tran 0.5n {tstop} 0 0.25n uic
 
 .control
 set num_threads=1

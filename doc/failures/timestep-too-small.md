@@ -12,3 +12,13 @@ the absolute tolerances; start-up and regulate then ran to the end at typ. At fa
 stopped (start-up at 6.2 us, regulate at 2.4 us, supply at 9.7 us). Three variants (trapezoidal integration,
 gear with reltol=5e-4, gear with looser charge and time tolerances) all ran the regulate case past its failing
 point; trapezoidal integration, the only one also run on the start-up case, passed that too and is kept.
+
+With the mended pulse gate the start-up bench stopped again at typ, at 11.49 us on a falling clock edge. Two
+trial variants of the clock generator's delay cells stopped it at 6.89 us and at 0.51 us. The one that stopped
+early had taken 0.5 ns steps straight into a comparison during calibration, where the comparator is near its
+metastable point. Capping the start-up bench's steps at 0.25 ns carried that variant past its failing point
+(hand run to 1.2 us), and with the clock generator as committed the whole start-up at typ then ran to the end:
+2.500 V, 8.96 us to settle, no pump edge during calibration and a stress margin of 0.18 V (`signoff sim
+signoff/gibcts.toml startup --corner typ`, schematic). Gear with reltol=5e-4 and 0.5 ns steps stopped at
+10.96 us instead (hand run). The other decks already take 0.2 ns steps. slow_cold and fast_hot have not been
+rerun with the cap.

@@ -35,13 +35,15 @@ cready ready 0 10f
 
 .ic v(vout)=0 v(xdut.v1)=0 v(xdut.va)=0
 
-.tran 0.5n {tstop} uic
+* Steps are capped at 0.25 ns: a 0.5 ns step into a comparison during calibration stopped the run with
+* "timestep too small".
+.tran 0.5n {tstop} 0 0.25n uic
 
 .control
 set num_threads=1
 * Gear integration here: trapezoidal integration, which the other benches use, stopped this bench at every
 * corner with "timestep too small".
-option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11 trtol=2
+option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
 run
 write startup.raw
 .endc

@@ -35,7 +35,7 @@ cready ready 0 10f
 .control
 set num_threads=1
 * The start-up bench's integration settings
-option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11 trtol=2
-tran 0.5n 14u
+option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
+tran 0.5n 14u 0 0.1n
 write reenable.raw v(vout) v(en) v(xdut.cal)
 .endc

@@ -35,9 +35,9 @@ cready ready 0 10f
 
 .ic v(vout)=0 v(xdut.v1)=0 v(xdut.va)=0
 
-* Steps are capped at 0.25 ns: a 0.5 ns step into a comparison during calibration stopped the run with
-* "timestep too small".
-.tran 0.5n {tstop} 0 0.25n uic
+* Steps are capped at 0.1 ns: longer steps jumped over the phase drivers' edges or into a comparison during
+* calibration, and the run stopped with "timestep too small" (0.25 ns still stopped at typ).
+.tran 0.5n {tstop} 0 0.1n uic
 
 .control
 set num_threads=1

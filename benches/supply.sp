@@ -36,10 +36,13 @@ xmbias bias bias 0 0 sg13_hv_nmos w=20u l=4u ng=4 m=1
 xmsink vout bias 0 0 sg13_hv_nmos w=20u l=4u ng=4 m=1
 
 .ic v(vout)=2.53 v(xdut.va)=2.53 v(xdut.v1)={vdd}
-.tran 0.2n 10u
+* The start-up bench's integration settings: gear, and steps capped at 0.1 ns. Trapezoidal integration with
+* 0.2 ns steps stopped at fast_hot with "timestep too small".
+.tran 0.2n 10u 0 0.1n
 
 .control
 set num_threads=1
+option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
 run
 write supply.raw
 .endc

@@ -151,7 +151,8 @@ their figures are described in the notes under doc/failures/.
        MA gate charge: 54 to 69 % of the overhead.
      - critical
      - VC2 rebuilt: G2B is pulled low only in a window from ON2's fall to PH2's rise, no kick capacitor
-       on G2, a PMOS pf ties G2 to VA in phase A, MA cut from 80 to 30 um.
+       on G2, a PMOS pf ties G2 to VA in phase A, MA cut from 80 to 20 um, the phase drivers to half
+       their width.
      - core bench rows core_vc2_draw (at most 0.6 pC) and core_vc1_draw (at most 0.4 pC), parts of the
        core_overhead budget (5 pC), at every corner.
    * - 2
@@ -164,9 +165,10 @@ their figures are described in the notes under doc/failures/.
      - VH lagged VA's peak, so MA conducted backwards from PH2's rise until PH1 fell (1.03 pC at
        fast_hot).
      - high
-     - pf pulls G2 to VA as soon as VA passes V1 by a threshold; a 37 fF capacitor from PH2 lifts G2
-       as PH2 rises.
-     - core_backflow_ma and core_edge_order at every corner.
+     - pf pulls G2 to VA as soon as VA passes V1 by a threshold. At fast_hot V1 ends phase B above
+       VH, so MA still turns on for about 25 ps as PH2 rises (0.002 pC back); see the failure note on
+       MA's backflow for the attempts.
+     - core_backflow_ma and core_edge_order at every corner; core_edge_order is pending at fast_hot.
    * - 4
      - xvha forward-biased its own well on every pulse (0.27 pC at fast_hot); core_well summed only MP1,
        MA and MD.
@@ -201,14 +203,17 @@ their figures are described in the notes under doc/failures/.
      - Re-enable with a charged output drops it to 1.835 V because calibration repeats with the pump
        off; back within 2 % after 3.45 us.
      - medium
-     - Not changed yet.
-     - re-enable, in signoff/pending; the dip is stated in the README.
+     - Kept: calibration repeats at every enable, so a re-enable also corrects the offset's drift since
+       the last one. The dip is stated in the README.
+     - reenable bench (row reenable_recovery at typ): 1.82 V least, back within 2 % 3.1 us after EN
+       rises.
    * - 10
      - Whole-circuit runs stopped with "timestep too small" at fast_hot, and the slow_cold start-up
        parked at 1.02 V.
      - high
-     - The stall was VC2 (see 1). The step failures come from steps that jump over the phase drivers'
-       edges; the benches tighten the step control (trtol) and the core bench has a 50 ps step limit.
+     - The stall was VC2 (see 1): the extracted core now starts up at slow_cold (2.5 V by about
+       10 us). The step failures come from steps that jump over the phase drivers' edges; the
+       pump-core benches cap the step at 50 ps and the start-up bench at 0.25 ns.
      - Every bench must run to its end at every corner: a run with no value fails its row.
    * - 11
      - The loop never gave a single pulse: the pulse gate acted on the previous cycle's decision.

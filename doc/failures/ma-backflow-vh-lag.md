@@ -11,9 +11,22 @@ The edge-order row passed this sequence because it took "G2 off" at VOUT less VD
 crossed 2.2 to 3.2 ns before PH2 rose.
 
 Fix in the circuit: a PMOS pf from VA to G2, gated by V1, pulls G2 to VA's peak as soon as VA passes V1 by a
-threshold. With pf at 20 um MA still turned on for 1.3 ns at PH2's rise at typ (0.55 V of source-gate
-voltage, 10 uA peak back); 40 um cleared typ and slow_cold but left 14 ps at fast_hot with MA at 20 um;
-60 um clears every corner.
+threshold. The backward charge through MA is now 0.0001 pC at typ and 0.002 pC at fast_hot (pump-core bench,
+schematic).
+
+What is left is at fast_hot only. There V1 ends phase B at 2.60 V, above VH (2.51 V), so as VA rises MA's
+source-gate voltage crosses its threshold (0.52 V there) before pf's does, and MA conducts for 14 to 50 ps
+at PH2's rise. Attempts, each a pump-core run at fast_hot on the schematic:
+
+1. pf at 20, 40 and 60 um with MA at 80 um: 60 um cleared it (MA's own gate-drain capacitance helped lift
+   G2), but 80 um of MA cost about 1 pC of overhead.
+2. pf at 40 and 60 um with MA at 30 and 20 um and the phase drivers at full and half width: MA on for 14 to
+   50 ps in every case.
+3. A capacitor from PH2 onto G2 (96 fF, then 37 fF): it cleared PH2's rise but pushed G2 down at PH2's fall,
+   so MA turned on for 10 ps there instead, and overhead rose by 0.4 pC.
+
+The circuit keeps MA at 20 um and pf at 40 um, and core_edge_order stays pending at fast_hot. A fix would hold
+VH at or above V1 in phase B, or gate pf from a node below V1.
 
 Fix in the measurement: each gate edge is now taken where its switch stops conducting, that is where the
 source-gate voltage of MP1 (source the higher of VDD and V1) or MA (the higher of V1 and VA) crosses the

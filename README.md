@@ -47,13 +47,15 @@ on a fresh clone of this version (SIGNOFF OPEN). signoff/pending says which rows
 The pulse gate was mended after that run, so that each comparison gates the cycle that starts just after it
 (failure note on the pulse gate). These figures come from `signoff sim` runs of this version, one bench and one
 corner at a time. The regulate bench was run once, at typ and 40 uA, where it also gave a mean of 2.4999 V, a
-ripple of 29.0 mV and an efficiency of 42.7 %.
+ripple of 29.0 mV and an efficiency of 42.7 %. The start-up bench now caps its steps at 0.25 ns (failure note on
+timestep too small).
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Gate latch closes after the decision (clkgen_gate_margin) | at least 1 ns | 1.73 ns | 1.36 ns | 2.29 ns | met |
 | Each cycle follows the comparison just before it (clkgen_next_cycle) | 1 | 1 | 1 | 1 | met |
 | Longest burst at 40 uA (burst_max, burst_max_slow_cold) | at most 1; 2 at slow_cold | 2 | not run | not run | missed at typ |
+| Whole circuit from enable: final output, settling time | 2.44 to 2.56 V, at most 20 us | 2.500 V, 8.96 us | 1.00 V at 22 us (start-up stalls) | no value: ngspice stops at 10.8 us | met at typ only |
 | Pump core: edge order, least dead time | in order, at least 1 ns | 1.45 ns | 1.33 ns | 1.75 ns | met |
 | Pump core: overhead per pulse | at most 5 pC | 7.98 pC | 7.26 pC | 10.17 pC | missed |
 

@@ -20,5 +20,6 @@ metastable point. Capping the start-up bench's steps at 0.25 ns carried that var
 (hand run to 1.2 us), and with the clock generator as committed the whole start-up at typ then ran to the end:
 2.500 V, 8.96 us to settle, no pump edge during calibration and a stress margin of 0.18 V (`signoff sim
 signoff/gibcts.toml startup --corner typ`, schematic). Gear with reltol=5e-4 and 0.5 ns steps stopped at
-10.96 us instead (hand run). The other decks already take 0.2 ns steps. slow_cold and fast_hot have not been
-rerun with the cap.
+10.96 us instead (hand run). The other decks already take 0.2 ns steps. With the cap, fast_hot still stops,
+now at 10.8 us during a comparison (6.2 us before), and slow_cold runs to the end as before, stalled at 1.00 V.
+The start-up took 16.5 minutes at typ and 29 at slow_cold with other runs sharing the machine.

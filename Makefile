@@ -4,15 +4,15 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 SPICE    := $(wildcard spice/*.spice)
 export TMPDIR := /tmp
 
-.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout-rules
+.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout layout-png layout-rules crossings
 
-all: netlists rtl saves
+all: netlists rtl saves layout
 
 # Everything the build, tests and sign-off use that a fresh machine may lack.
 setup: python-setup
 	apt-get update -qq
 	apt-get install -y -qq patch make >/dev/null
-	for tool in xschem ngspice iverilog vvp openroad yosys signoff; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
+	for tool in xschem ngspice iverilog vvp openroad yosys magic signoff; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
 
 netlists: $(NETLISTS)
 
@@ -58,6 +58,18 @@ reset-test: rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
 	iverilog -g2012 -Wall -o build/rtl/trim_sar_reset_tb.vvp rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
 	vvp -n build/rtl/trim_sar_reset_tb.vvp
 
+layout: build/gds/pump_core.gds
+
+# Magic writes the GDS relative to the folder it runs in, so it runs from the project root.
+build/gds/pump_core.gds: layout/pump_core.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< > build/gds/pump_core.log 2>&1 || { tail -20 build/gds/pump_core.log; exit 1; }
+	test -s $@
+
+# The committed picture doc/pump_core.png comes from this target.
+layout-png: build/gds/pump_core.gds layout/png.py
+	python3 layout/png.py
+
 # LU.b and the wide-line spacing of the drawn pump core, printed as name = number
 layout-rules:
 	python3 -m measure.layout_rules build/gds/pump_core.gds --cell pump_core
@@ -70,6 +82,11 @@ test: python-setup
 
 signoff: setup all
 	signoff run signoff/gibcts.toml
+	signoff run signoff/pump_core.toml
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossings of the ranges, outside the sign-off; writes doc/crossings.md.
+crossings: all
+	python3 scripts/crossings.py

@@ -45,10 +45,11 @@ on a fresh clone of this version (SIGNOFF OPEN). signoff/pending says which rows
 | Model rows | | | | | not built |
 
 The pulse gate was mended after that run, so that each comparison gates the cycle that starts just after it
-(failure note on the pulse gate). These figures come from `signoff sim` runs of this version, one bench and one
-corner at a time. The regulate bench was run once, at typ and 40 uA, where it also gave a mean of 2.4999 V, a
-ripple of 29.0 mV and an efficiency of 42.7 %. The start-up bench now caps its steps at 0.25 ns (failure note on
-timestep too small).
+(failure note on the pulse gate). These figures come from `signoff sim` runs, one bench and one corner at a
+time, made with the first pump core, before MA, MP1, VC1, VC2 and the phase drivers were redesigned. The
+regulate bench was run once, at typ and 40 uA, where it also gave a mean of 2.4999 V, a ripple of 29.0 mV and
+an efficiency of 42.7 %. The start-up bench now caps its steps at 0.25 ns (failure note on timestep too
+small).
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|

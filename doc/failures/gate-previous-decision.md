@@ -85,3 +85,9 @@ and VH besides its output (VC1, VC2, the switch gates and wells, the bottom plat
 unloaded, draw 0.71 pC a cycle at typ (hand run of the phase_driver cell driven by an inv_1, scratch deck not
 kept), so about 5 pC of the excess lies in the pump core. The logic is a small part of the overhead budget of
 5 pC per pulse, and further savings there would do little for efficiency.
+
+With the redesigned pump core (narrower MA, MP1 and phase drivers, new VC1 and VC2) the same bench still holds
+both rows. The margin is 1.72, 1.36 and 2.29 ns at typ, slow_cold and fast_hot, the logic takes 0.46, 0.36 and
+0.71 pC per pumped cycle, the delivered charge is 6.15, 3.18 and 9.07 pC per pulse, and the drivers' excess
+falls to 2.32, 2.55 and 3.01 pC per pulse (`signoff sim signoff/gibcts.toml clkgen --corner CORNER`,
+schematic). The regulate and start-up figures above were made with the first core and have not been rerun.

@@ -21,6 +21,8 @@ CROSSINGS = [
     ("fast_hot_small_c", "ff", 1.32, 85, "bcs", "bcs", "fast transistors against small capacitors"),
 ]
 BENCHES = ["core", "sense", "clkgen"]
+# The whole circuit once, where the design review found it failing: fast and hot at the low supply, 40 uA
+WHOLE = [("regulate", "fast_hot_low", ["--at", "iload=40u"])]
 
 
 def config():
@@ -35,10 +37,10 @@ def config():
     return path
 
 
-def run(path, bench, corner):
+def run(path, bench, corner, extra=()):
     folder = OUT / f"{bench}_{corner}"
     result = subprocess.run(["signoff", "sim", str(path.relative_to(ROOT)), bench, "--corner", corner, "--out",
-                             str(folder.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
+                             str(folder.relative_to(ROOT)), *extra], cwd=ROOT, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).strip().splitlines()
     figures = next((line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench} {corner}:")), None)
     rows = [line for line in lines if line.startswith("row ")]
@@ -58,9 +60,11 @@ def main():
     out += [f"| {n} | {p} | {v} V | {t} C | {r} | {c} | {w} |" for n, p, v, t, r, c, w in CROSSINGS]
     missed = 0
     benches = args.bench or BENCHES
-    cases = [(bench, corner) for bench in benches for corner, *_ in CROSSINGS]
+    cases = [(bench, corner, []) for bench in benches for corner, *_ in CROSSINGS]
+    if not args.bench:
+        cases += WHOLE
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = dict(zip(cases, pool.map(lambda case: run(path, *case), cases)))
+        results = dict(zip([case[:2] for case in cases], pool.map(lambda case: run(path, *case), cases)))
     for bench in benches:
         out += ["", f"## {bench}", ""]
         for corner, *_ in CROSSINGS:
@@ -70,6 +74,12 @@ def main():
                 out += [f"  - {row}"]
                 missed += "missed" in row or "not measured" in row
             print(f"{bench} {corner}: {figures}", flush=True)
+    for bench, corner, extra in cases[len(benches) * len(CROSSINGS):]:
+        figures, rows = results[bench, corner]
+        out += ["", f"## {bench} at {corner} ({' '.join(extra)})", "", f"- {figures}"]
+        for row in rows:
+            out += [f"  - {row}"]
+            missed += "missed" in row or "not measured" in row
     out += ["", f"Rows missed or not measured at a crossing: {missed}.", ""]
     REPORT.write_text("\n".join(out))
     return 0

@@ -3,6 +3,7 @@ gibcts pump core capacity: the drawn core clocked every cycle into VOUT held at 
 .include ../spice/clkgen.spice
 .include ../build/xschem/phase_driver.spice
 .include ../build/xschem/delay_cell.spice
+.include ../build/xschem/gate_delay.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY AND INPUTS

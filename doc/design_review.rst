@@ -197,8 +197,9 @@ their figures are described in the notes under doc/failures/.
      - At fast and hot with 1.08 V the whole circuit missed its main function (2.409 V mean), with MD
        conducting backwards through phase B.
      - high
-     - Not yet run on the new core.
-     - crossings, in signoff/pending.
+     - The new core (VC2 no longer drawing from VA) regulates there: 2.497 V mean, 27 mV ripple,
+       45.5 % at 40 uA. MD still returns 0.71 pC a pulse at that crossing, against 0.5 pC.
+     - `make crossings` (doc/crossings.md); the MD backflow there is listed in signoff/pending.
    * - 9
      - Re-enable with a charged output drops it to 1.835 V because calibration repeats with the pump
        off; back within 2 % after 3.45 us.

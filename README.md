@@ -16,49 +16,48 @@ SAR trims the comparator's offset with both inputs on the reference while the pu
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, blocks above them hand-written
-SPICE, kit models), in ngspice through `signoff sim signoff/gibcts.toml BENCH --corner CORNER`, unless it
-says otherwise. Nothing is drawn or extracted yet. The full list of what is not met or not built is
-signoff/pending, which CI prints.
+The whole-circuit benches simulate the drawn pump core's extracted netlist (capacitance only, Magic) with
+every other block from its schematic (leaf cells netlisted from xschem, blocks above them hand-written SPICE,
+kit models). The pump-core bench of signoff/gibcts.toml meters the core's schematic blocks one by one, and
+signoff/pump_core.toml judges the drawn core alone on its extracted netlist.
 
-All figures are from the schematic, in the whole `signoff run signoff/gibcts.toml` that `bash .ci/run` made
-on a fresh clone of this version (SIGNOFF OPEN). signoff/pending says which rows are open and why.
+Unless a row says otherwise, the figures come from one whole `signoff run signoff/gibcts.toml` of this
+design. Three kinds of run were then repeated after the last changes (steps of the whole-circuit benches
+capped at 0.1 ns, a stronger output stage in the delay cell), each with `signoff sim signoff/gibcts.toml
+BENCH --corner CORNER` and marked "rerun": the start-up at typ and slow_cold, the supply bench at fast_hot.
+`bash .ci/run` repeats all of them on a fresh clone. signoff/pending lists what is open and why.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Whole circuit regulates from enable (startup.vout_final) | 2.44 to 2.56 V | 2.499 V | 1.02 V at 22 us (start-up stalls) | no value: ngspice stops | met at typ only |
-| Start-up time, 40 uA | at most 20 us | 8.86 us | 15.2 us, to 1.02 V | no value | open |
-| Pump edges during calibration | 0 | 0 | 0 | no value | open at fast_hot |
-| Least stress margin, start-up | at least 0 V | 0.18 V | 0.30 V | no value | open at fast_hot |
-| Least stress margin, supply square wave | at least 0 V | 0.12 V | 0.26 V | -0.09 V | missed at fast_hot |
-| Mean output, 0 and 40 uA (regulate) | 2.44 to 2.56 V | 2.514 / 2.500 V | 2.506 / 2.448 V | 2.520 / 2.507 V | met |
-| Ripple at 40 uA | at most 60 mV | 40 mV | 99 mV | 60.3 mV | missed |
-| Supply square wave, mean shift | at most 15 mV | 1.0 mV | 50 mV | 0.8 mV | missed at slow_cold |
-| Efficiency at 40 uA | at least 45 % | 42.4 % | 31.3 % | 41.1 % | missed |
-| No-load supply current | at most 20 uA | 10.7 uA | | | met |
-| Threshold error after trim, 12 samples, 3 sigma | within 60 mV | +20.8 mV (mean and 3 sigma) | | | met at typ |
+| Whole circuit regulates from enable (startup.vout_final) | 2.44 to 2.56 V | 2.499 V (rerun) | 2.496 V (rerun) | 2.504 V | met |
+| Start-up time, 40 uA | at most 20 us | 5.94 us (rerun) | 8.98 us (rerun) | 4.98 us | met |
+| Pump edges during calibration | 0 | 0 | 0 | 0 | met |
+| Least stress margin, start-up | at least 0 V | 0.19 V | 0.29 V | 0.056 V | met, thin at fast_hot |
+| Least stress margin, supply square wave | at least 0 V | 0.14 V | 0.25 V | 0.054 V (rerun) | met, thin at fast_hot |
+| Mean output, 0 and 40 uA (regulate) | 2.44 to 2.56 V | 2.507 / 2.499 V | 2.503 / 2.498 V | 2.511 / 2.502 V | met |
+| Ripple at 40 uA | at most 60 mV | 28.2 mV | 18.3 mV | 35.8 mV | met |
+| Supply square wave, mean shift | at most 15 mV | 2.1 mV | 14.6 mV | 0.04 mV (rerun) | met, thin at slow_cold |
+| Efficiency at 40 uA | at least 45 % | 52.6 % | 45.6 % | 49.3 % | met, thin at slow_cold |
+| No-load supply current | at most 20 uA | 7.9 uA | | | met |
+| Threshold after trim, 12 samples | within 60 mV of 2.50 V | 2.4956 to 2.5123 V (-10.0 to +6.7 mV from the unmatched 2.5056 V); mean and 3 sigma +21.5 mV | | | met at typ |
+| Trim drift, 6 samples, code held across the extremes | within 60 mV | see "Trim across the ranges" | | | met |
+| Predicted mean output after trim, 0 and 40 uA | 2.44 to 2.56 V | 2.489 to 2.514 V (goals) | | | met |
+| Most pulses in one burst at 40 uA | 1 (2 at slow_cold) | 1 | 3 | 1 | open at slow_cold |
+| Re-enable, EN low 3 us at 40 uA: least output, recovery within 2 % | at most 20 us | 1.827 V, 3.06 us | | | met |
+| Pump core (schematic): edge order, least dead time | in order, at least 1 ns | 1.52 ns | 1.70 ns | 0.03 ns, MA on for 25 ps | open at fast_hot |
+| Pump core (schematic): charge back through MP1 / MA / MD | at most 0.2 / 0.5 / 0.5 pC | 0.00001 / 0.0001 / 0.007 pC | 0.00001 / 0.000002 / 0.006 pC | 0.0001 / 0.002 / 0.011 pC | met |
+| Pump core (schematic): overhead, VC2 from VH, VC1 from V1 | at most 5 / 0.6 / 0.4 pC | 3.99 / 0.21 / 0.24 pC | 4.14 / 0.47 / 0.18 pC | 4.66 / 0.12 / 0.29 pC | met |
+| Pump core (schematic): capacity into 2.50 V | at least 40 uA | 122 uA | 61.8 uA | 186 uA | met |
+| Pump core (extracted, signoff/pump_core.toml): capacity into 2.50 V | at least 40 uA | 119.3 uA | 55.3 uA | 184.4 uA | met |
+| Pump core (drawn): DRC, LVS, LU.b and wide-line spacing | clean | MIM.gR (area recommendation per chip) fails; LVS matches; 0 and 0 | | | open (MIM.gR) |
+| Clock generator: gate margin, next-cycle check | at least 1 ns, 1 | 1.72 ns, 1 | 1.36 ns, 1 | 2.29 ns, 1 | met |
+| Sense: trim step up and down, VDD current | 0.6 to 1.5 mV, at most 4 uA | | 0.77 / 0.84 mV, 1.2 uA | 1.29 / 1.22 mV, 1.6 uA | met (slow_cold and fast_hot are the extremes) |
 | Logic bench, reset test, flow slack and routing | | 0 failures, 44 cases, 0 unknown, 23.5 / 0.08 ns slack, 0 violations | | | met |
-| Pump core: edge order, least dead time | in order, at least 1 ns | 1.53 ns | 1.68 ns | 1.56 ns | met |
-| Pump core: charge back through MP1 / MA / MD | at most 0.2 / 0.5 / 0.5 pC | 0.0005 / 0.34 / 0.012 pC | 0.0002 / 0.17 / 0.10 pC | 0.001 / 1.03 / 0.024 pC | MA missed at fast_hot |
-| Pump core: overhead per pulse | at most 5 pC | 8.2 pC | 7.5 pC | 10.3 pC | missed |
-| Sense: trim step, VDD current | 0.6 to 1.5 mV, at most 4 uA | 1.03 mV, 1.4 uA | 0.77 mV, 1.2 uA | 1.29 mV, 1.6 uA | met |
 | Model rows | | | | | not built |
 
-The pulse gate was mended after that run, so that each comparison gates the cycle that starts just after it
-(failure note on the pulse gate). These figures come from `signoff sim` runs, one bench and one corner at a
-time, made with the first pump core, before MA, MP1, VC1, VC2 and the phase drivers were redesigned. The
-regulate bench was run once, at typ and 40 uA, where it also gave a mean of 2.4999 V, a ripple of 29.0 mV and
-an efficiency of 42.7 %. The start-up bench now caps its steps at 0.25 ns (failure note on timestep too
-small).
-
-| Row | Limit | typ | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Gate latch closes after the decision (clkgen_gate_margin) | at least 1 ns | 1.73 ns | 1.36 ns | 2.29 ns | met |
-| Each cycle follows the comparison just before it (clkgen_next_cycle) | 1 | 1 | 1 | 1 | met |
-| Longest burst at 40 uA (burst_max, burst_max_slow_cold) | at most 1; 2 at slow_cold | 2 | not run | not run | missed at typ |
-| Whole circuit from enable: final output, settling time | 2.44 to 2.56 V, at most 20 us | 2.500 V, 8.96 us | 1.00 V at 22 us (start-up stalls) | no value: ngspice stops at 10.8 us | met at typ only |
-| Pump core: edge order, least dead time | in order, at least 1 ns | 1.45 ns | 1.33 ns | 1.75 ns | met |
-| Pump core: overhead per pulse | at most 5 pC | 7.98 pC | 7.26 pC | 10.17 pC | missed |
+A re-enable repeats the calibration with the pump at rest, so the output falls further than the disable
+alone takes it: 1.83 V least after EN was low for 3 us at 40 uA, back within 2 % 3.1 us after EN rises (typ).
+We keep the calibration at every enable, because it also corrects the offset's drift since the last one.
 
 ## Running it
 
@@ -106,21 +105,26 @@ Other targets: `make layout` writes build/gds/pump_core.gds, `make layout-png` t
 
 ## Bench CPU time
 
-Wall time of each run in that sign-off, eight runs at a time on eight cores with one ngspice thread each, so
-close to its CPU time. The sign-off took 1598 s (27 minutes); its longest run is the start-up at slow_cold.
-The planted fault's rerun of the start-up at typ took 4 minutes of that.
+Minutes per run in the whole `signoff run signoff/gibcts.toml` of this design, eight runs at a time on eight
+cores with one ngspice thread each and other work on the machine; the sign-off took 61 minutes. The start-up
+and supply runs were then given steps of at most 0.1 ns, which makes them slower: the reruns took about 20
+minutes at typ and 50 at slow_cold for the start-up, and 20 for the supply bench at fast_hot. With them the
+benches sum to roughly 390 CPU minutes, over the 200 that a two-core machine could finish in CI's time, so a
+slower machine needs the timestep failures solved another way.
 
 | Bench | Runs | Minutes per run |
 |---|---|---|
-| startup (12 us; 22 us at slow_cold) | 3 | 5 to 11; 23 at slow_cold |
-| regulate, 40 uA (10 us) | 3 | 5 to 7 |
-| regulate, no load (48 us) | 3 | 17 to 19 |
-| supply (10 us) | 3 | 5 to 8 |
-| trim (4.8 us, 12 mismatch samples at typ) | 12 | 1.5 |
-| core (1.5 us) | 3 | 0.3 |
-| clkgen (threshold search of eight 80 ns runs, then 0.9 us) | 3 | 1.2 to 2, by hand with other runs beside it |
-| sense (3.4 us, three copies) | 3 | 0.8 |
+| startup (12 us; 22 us at slow_cold) | 3, and one for the planted fault | 18 to 20; about 50 at slow_cold |
+| regulate, 40 uA (10 us) | 3 | 9 to 14 |
+| regulate, no load (48 us) | 3 | 34 to 38 |
+| supply (10 us) | 3 | 7 to 20 |
+| reenable (14 us) | 1 | 14 |
+| trim (4.8 us, 12 mismatch samples and one without, at typ) | 13 | 1 to 2 |
+| trim_drift (6 samples, four decks each) | 6 | 2 to 3 |
+| core (2.5 us, schematic) | 3 | 2 |
+| clkgen, sense | 3 each | 1 |
 | logic, reset, flow (Icarus and OpenROAD) | 1 each | under 2 |
+| pump_core.toml: DRC, extraction, LVS, rules, capacity (extracted) | | 3 to 5 in all |
 
 ## Trim across the ranges
 
@@ -176,10 +180,8 @@ vout_mean_typ_high and vout_mean_typ_low carry the parts, and the goals judge th
 
 | Goal | Sum | Value | Limit |
 |---|---|---|---|
-| mean_output_high_v | 2.5140 (no load) + 2.5123 - 2.5056 V | 2.521 V | 2.44 to 2.56 V |
-| mean_output_low_v | 2.5004 (40 uA) + 2.4989 - 2.5056 V | 2.494 V | 2.44 to 2.56 V |
+| mean_output_high_v | 2.5074 (no load) + 2.5123 - 2.5056 V | 2.514 V | 2.44 to 2.56 V |
+| mean_output_low_v | 2.4991 (40 uA) + 2.4956 - 2.5056 V | 2.489 V | 2.44 to 2.56 V |
 
-Runs: `signoff sim signoff/gibcts.toml regulate --corner typ` and
-`signoff sim signoff/gibcts.toml trim trim_drift --corner typ -j 2`, schematic, added by hand. The goals are
-evaluated only by `signoff run`, which was not made for these figures. The regulate figures will move with the
-pump core that is being redrawn, and the goals with them.
+The sums are those of the whole `signoff run signoff/gibcts.toml` of this design, with the drawn core
+extracted in the regulate runs.

@@ -38,20 +38,21 @@ Each port is labelled on Metal3 at the left end of its track.
 
 ## Results
 
-From `signoff run -j 2 signoff/pump_core.toml`, on the extracted layout.
+From `signoff run signoff/pump_core.toml`, on the extracted layout, after MA, MP1 and VC1 were resized.
 
 | Check | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Capacity into 2.50 V, a pulse every cycle (at least 40 uA) | 119.6 uA | 55.2 uA | 186.2 uA |
+| Capacity into 2.50 V, a pulse every cycle (at least 40 uA) | 119.3 uA | 55.3 uA | 184.4 uA |
 | LVS | match | | |
 | LU.b and wide-line spacing, our own measurement | 0 and 0 violations | | |
 | Kit DRC | MIM.gR only | | |
+| Planted fault (CA's bottom plates on VA) | caught by LVS | | |
 
-The same bench on the schematic gives 63.4 uA at slow_cold. The wiring load behind that difference is split in
-the failure note on VC2's wiring load. MIM.gR fails because the core holds more MIM than the kit recommends
-for a whole chip, which needs a circuit decision (see the failure note on MIM area). The cell measures about
-0.26 mm2.
+The pump-core bench of the schematic gives 61.8 uA at slow_cold; the wiring load behind that difference is
+split in the failure note on the core's wiring load. MIM.gR fails because the core holds more MIM than the
+kit recommends for a whole chip, which needs a circuit decision (see the failure note on MIM area). The cell
+measures about 0.26 mm2.
 
-Run times on this machine: the script 3 s, extraction and LVS 3 s, KLayout DRC 14 to 21 s alone and up to
+Run times on this machine: the script 3 s, extraction and LVS 3 s, KLayout DRC 12 to 21 s alone and up to
 105 s beside other simulations, our rule measurement 15 s, the core bench 1 to 2 minutes a corner, and the
-whole sign-off 3 minutes on two cores.
+whole sign-off about 3 minutes.

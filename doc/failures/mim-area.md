@@ -1,7 +1,7 @@
 # The drawn core exceeds the recommended MIM area of a chip
 
 The kit's DRC deck fails the drawn core on MIM.gR, which recommends at most 174,800 um2 of MIM on a whole chip.
-The core alone holds 193,504 um2 (`signoff run signoff/pump_core.toml`, check drc on
+The core alone holds 193,204 um2 (`signoff run signoff/pump_core.toml`, check drc on
 the drawn layout), and the sense block adds its own cap_cmim on top of that.
 
 | Array | Units | Area (um2) | Share |
@@ -10,7 +10,7 @@ the drawn layout), and the sense block adds its own cap_cmim on top of that.
 | C1, CTS flying capacitor | 4 of 57.7 x 57.7 um | 13,317 | 7 % |
 | CA, output flying capacitor | 2 of 57.7 x 57.7 um | 6,658 | 3 % |
 | CH, held rail | 1 of 63 x 63 um | 3,969 | 2 % |
-| VC1 and VC2 boost capacitors | 28 and 5 um | 809 | under 1 % |
+| VC1 and VC2 boost capacitors | 22 and 5 um | 509 | under 1 % |
 
 The flying capacitors set the capacity and cannot shrink, so the reservoir is where the area must come from.
 We have not changed the circuit. The rule is only a recommendation, but signoff counts it as a DRC error, so the

@@ -14,8 +14,9 @@ delivered charge rose from 1.93 to 4.07 pC.
 Fix: VC2 was redesigned so that it takes charge only to switch MA (see the note on VC2's draw from VH), and
 MA was narrowed from 80 to 20 um. MP1 was then narrowed from 200 to 120 um, which cuts VC1's draw from V1
 without losing capacity (slow_cold, a pulse every cycle: 60.4 uA at 120 um, 54.8 uA at 80 um, pump-core
-bench with MA at 30 um). The pump-core bench now gives 62.5 uA at slow_cold with a pulse every cycle
-(`signoff sim signoff/gibcts.toml core --corner slow_cold`, schematic).
+bench with MA at 30 um). The pump-core bench now gives 61.8 uA at slow_cold with a pulse every cycle
+(`signoff run signoff/gibcts.toml`, schematic), and the drawn core 55.3 uA on its extracted netlist
+(`signoff run signoff/pump_core.toml`).
 
 A 22 us start-up at slow_cold parked the output at 1.02 V with the old VC2: VH sat at 1.52 to 1.59 V and
 G2B a diode drop above VSS, so the latch PMOS had about its threshold of drive and G2 rose only to 0.6 to

@@ -28,17 +28,17 @@ separate PMOS (pf, gate V1) ties G2 to VA in phase A, and MA was cut from 80 to 
 charge, not its resistance, set the delivered charge (slow_cold, charge per pulse delivered: 2.91 pC at
 80 um, 3.03 at 60, 3.15 at 40, 3.21 at 30).
 
-Figures after the fix, `signoff sim signoff/gibcts.toml core --corner CORNER`, schematic:
+Figures after the fix, with the clock generator's mended pulse gate and smaller delay cells, from the
+pump-core bench in a whole `signoff run signoff/gibcts.toml` (schematic):
 
 | Per pulse | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Delivered, net into VOUT | 6.24 pC | 3.25 pC | 9.54 pC |
-| Overhead | 4.73 | 4.75 | 5.61 |
-| VC2 from VH | 0.20 | 0.47 | 0.10 |
-| pf from VA | 0.41 | 0.27 | 0.53 |
+| Delivered, net into VOUT | 6.20 pC | 3.26 pC | 9.39 pC |
+| Overhead | 3.99 | 4.14 | 4.66 |
+| VC2 from VH | 0.21 | 0.47 | 0.12 |
+| pf from VA | 0.38 | 0.25 | 0.51 |
 | VC1 from V1 | 0.24 | 0.18 | 0.29 |
-| Clock generator, logic and drivers | 16.18 | 10.17 | 23.52 |
-| Capacity, a pulse every cycle | 124 uA | 62.5 uA | 190 uA |
+| Clock generator, logic and drivers | 15.35 | 9.58 | 22.25 |
+| Capacity, a pulse every cycle | 122 uA | 61.8 uA | 186 uA |
 
-These are with MA 20 um and pf 40 um; at fast_hot MA still conducted for 14 ps at PH2's rise with pf at
-40 um (see the note on MA's backflow).
+MA still conducts for about 25 ps at PH2's rise at fast_hot (see the note on MA's backflow).

@@ -21,33 +21,33 @@ every other block from its schematic (leaf cells netlisted from xschem, blocks a
 kit models). The pump-core bench of signoff/gibcts.toml meters the core's schematic blocks one by one, and
 signoff/pump_core.toml judges the drawn core alone on its extracted netlist.
 
-Unless a row says otherwise, the figures come from one whole `signoff run signoff/gibcts.toml` of this
-design. Three kinds of run were then repeated after the last changes (steps of the whole-circuit benches
-capped at 0.1 ns, a stronger output stage in the delay cell), each with `signoff sim signoff/gibcts.toml
-BENCH --corner CORNER` and marked "rerun": the start-up at typ and slow_cold, the supply bench at fast_hot.
-`bash .ci/run` repeats all of them on a fresh clone. signoff/pending lists what is open and why.
+The figures come from the `bash .ci/run` on a fresh clone of this design: its `signoff run
+signoff/gibcts.toml` took 60 minutes and ended SIGNOFF FAIL only because the regulate run at fast_hot and
+40 uA stopped with "timestep too small" at 2.81 us. Those four rows are now on the pending list, with the
+figures of the whole sign-off made before the delay cell's output stage was strengthened (marked "before").
+`signoff run signoff/pump_core.toml` ended SIGNOFF OPEN. signoff/pending lists what is open and why.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Whole circuit regulates from enable (startup.vout_final) | 2.44 to 2.56 V | 2.499 V (rerun) | 2.496 V (rerun) | 2.504 V | met |
-| Start-up time, 40 uA | at most 20 us | 5.94 us (rerun) | 8.98 us (rerun) | 4.98 us | met |
+| Whole circuit regulates from enable (startup.vout_final) | 2.44 to 2.56 V | 2.497 V | 2.497 V | 2.503 V | met |
+| Start-up time, 40 uA | at most 20 us | 5.86 us | 8.52 us | 4.92 us | met |
 | Pump edges during calibration | 0 | 0 | 0 | 0 | met |
-| Least stress margin, start-up | at least 0 V | 0.19 V | 0.29 V | 0.056 V | met, thin at fast_hot |
-| Least stress margin, supply square wave | at least 0 V | 0.14 V | 0.25 V | 0.054 V (rerun) | met, thin at fast_hot |
-| Mean output, 0 and 40 uA (regulate) | 2.44 to 2.56 V | 2.507 / 2.499 V | 2.503 / 2.498 V | 2.511 / 2.502 V | met |
-| Ripple at 40 uA | at most 60 mV | 28.2 mV | 18.3 mV | 35.8 mV | met |
-| Supply square wave, mean shift | at most 15 mV | 2.1 mV | 14.6 mV | 0.04 mV (rerun) | met, thin at slow_cold |
-| Efficiency at 40 uA | at least 45 % | 52.6 % | 45.6 % | 49.3 % | met, thin at slow_cold |
+| Least stress margin, start-up | at least 0 V | 0.19 V | 0.29 V | 0.11 V | met |
+| Least stress margin, supply square wave | at least 0 V | 0.14 V | 0.24 V | 0.054 V | met, thin at fast_hot |
+| Mean output, 0 and 40 uA (regulate) | 2.44 to 2.56 V | 2.507 / 2.499 V | 2.503 / 2.498 V | 2.511 V / no value (2.502 V before) | open at fast_hot, 40 uA |
+| Ripple at 40 uA | at most 60 mV | 28.0 mV | 19.1 mV | no value (35.8 mV before) | open at fast_hot |
+| Supply square wave, mean shift | at most 15 mV | 1.7 mV | 14.0 mV | 0.04 mV | met, thin at slow_cold |
+| Efficiency at 40 uA | at least 45 % | 52.3 % | 46.0 % | no value (49.3 % before) | open at fast_hot, thin at slow_cold |
 | No-load supply current | at most 20 uA | 7.9 uA | | | met |
 | Threshold after trim, 12 samples | within 60 mV of 2.50 V | 2.4956 to 2.5123 V (-10.0 to +6.7 mV from the unmatched 2.5056 V); mean and 3 sigma +21.5 mV | | | met at typ |
 | Trim drift, 6 samples, code held across the extremes | within 60 mV | see "Trim across the ranges" | | | met |
 | Predicted mean output after trim, 0 and 40 uA | 2.44 to 2.56 V | 2.489 to 2.514 V (goals) | | | met |
-| Most pulses in one burst at 40 uA | 1 (2 at slow_cold) | 1 | 3 | 1 | open at slow_cold |
-| Re-enable, EN low 3 us at 40 uA: least output, recovery within 2 % | at most 20 us | 1.827 V, 3.06 us | | | met |
-| Pump core (schematic): edge order, least dead time | in order, at least 1 ns | 1.52 ns | 1.70 ns | 0.03 ns, MA on for 25 ps | open at fast_hot |
+| Most pulses in one burst at 40 uA | 1 (2 at slow_cold) | 1 | 3 | no value (1 before) | open |
+| Re-enable, EN low 3 us at 40 uA: least output, recovery within 2 % | at most 20 us | 1.833 V, 3.03 us | | | met |
+| Pump core (schematic): edge order, least dead time | in order, at least 1 ns | 1.21 ns | 1.38 ns | 0.02 ns, MA on for 25 ps | open at fast_hot |
 | Pump core (schematic): charge back through MP1 / MA / MD | at most 0.2 / 0.5 / 0.5 pC | 0.00001 / 0.0001 / 0.007 pC | 0.00001 / 0.000002 / 0.006 pC | 0.0001 / 0.002 / 0.011 pC | met |
-| Pump core (schematic): overhead, VC2 from VH, VC1 from V1 | at most 5 / 0.6 / 0.4 pC | 3.99 / 0.21 / 0.24 pC | 4.14 / 0.47 / 0.18 pC | 4.66 / 0.12 / 0.29 pC | met |
-| Pump core (schematic): capacity into 2.50 V | at least 40 uA | 122 uA | 61.8 uA | 186 uA | met |
+| Pump core (schematic): overhead, VC2 from VH, VC1 from V1 | at most 5 / 0.6 / 0.4 pC | 3.99 / 0.21 / 0.24 pC | 4.13 / 0.47 / 0.18 pC | 4.64 / 0.12 / 0.29 pC | met |
+| Pump core (schematic): capacity into 2.50 V | at least 40 uA | 124 uA | 62.9 uA | 188 uA | met |
 | Pump core (extracted, signoff/pump_core.toml): capacity into 2.50 V | at least 40 uA | 119.3 uA | 55.3 uA | 184.4 uA | met |
 | Pump core (drawn): DRC, LVS, LU.b and wide-line spacing | clean | MIM.gR (area recommendation per chip) fails; LVS matches; 0 and 0 | | | open (MIM.gR) |
 | Clock generator: gate margin, next-cycle check | at least 1 ns, 1 | 1.72 ns, 1 | 1.36 ns, 1 | 2.29 ns, 1 | met |
@@ -56,7 +56,7 @@ BENCH --corner CORNER` and marked "rerun": the start-up at typ and slow_cold, th
 | Model rows | | | | | not built |
 
 A re-enable repeats the calibration with the pump at rest, so the output falls further than the disable
-alone takes it: 1.83 V least after EN was low for 3 us at 40 uA, back within 2 % 3.1 us after EN rises (typ).
+alone takes it: 1.83 V least after EN was low for 3 us at 40 uA, back within 2 % 3.0 us after EN rises (typ).
 We keep the calibration at every enable, because it also corrects the offset's drift since the last one.
 
 ## Running it

@@ -35,3 +35,11 @@ signoff/gibcts.toml startup --corner typ`, schematic). Gear with reltol=5e-4 and
 10.96 us instead (hand run). The other decks already take 0.2 ns steps. With the cap, fast_hot still stops,
 now at 10.8 us during a comparison (6.2 us before), and slow_cold runs to the end as before, stalled at 1.00 V.
 The start-up took 16.5 minutes at typ and 29 at slow_cold with other runs sharing the machine.
+
+The start-up, supply and re-enable benches now use gear integration with steps of at most 0.1 ns. Runs that
+had stopped then ran through: the start-up at typ (stopped at 5.9 us with 0.25 ns steps) and slow_cold
+(stopped at 3.5 us with gear and trtol=2, and at 18.2 us with trapezoidal integration and trtol=1), and the
+supply bench at fast_hot (stopped at 8.9 us). The cost is about 50 minutes for the start-up at slow_cold.
+After the delay cell's output stage was strengthened, the regulate run at fast_hot and 40 uA (trapezoidal,
+0.2 ns steps), which had run through before, stopped at 2.81 us in the CI run on a fresh clone. It is open
+in signoff/pending; the same step cap was not tried there, because the no-load run of that bench is 48 us long.

@@ -2,9 +2,11 @@ gibcts regulation from initial conditions near 2.50 V, load {iload}
 
 .include ../spice/gibcts.spice
 .param iload=40u
-* At no load one limit cycle lasts up to about 12 us, so that record is long enough for three of them, and it
-* starts just above the threshold so that the first pulse comes soon after calibration.
-.param tstop={iload > 1u ? 10u : 48u}
+* At no load one limit cycle lasts 6.1, 4.1 and 6.0 us at typ, slow_cold and fast_hot (signoff run of the
+* whole circuit on the extracted core, 48 us records), so 30 us hold three whole cycles after the 3.5 us warm-up
+* with 2.8 us to spare at typ. The record starts just above the threshold so that the first pulse comes soon
+* after calibration.
+.param tstop={iload > 1u ? 10u : 30u}
 .param vstart={iload > 1u ? 2.53 : 2.51}
 
 * SUPPLY AND INPUTS
@@ -35,10 +37,14 @@ cready ready 0 10f
 
 .ic v(vout)={vstart} v(xdut.va)={vstart} v(xdut.v1)={vdd}
 .save v(vout) v(xdut.ph2) i(vsup) i(vload)
-.tran 0.2n {tstop}
+.param tmax={iload > 1u ? 0.1n : 0.2n}
+* Gear integration with steps capped at 0.1 ns under load: trapezoidal integration with 0.2 ns steps
+* stopped the fast_hot run at 40 uA with "timestep too small" at 2.81 us, as in the start-up bench.
+.tran 0.2n {tstop} 0 {tmax}
 
 .control
 set num_threads=1
+option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
 run
 write regulate.raw v(vout) v(xdut.ph2) i(vsup) i(vload)
 .endc

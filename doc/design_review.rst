@@ -215,7 +215,7 @@ their figures are described in the notes under doc/failures/.
      - The stall was VC2 (see 1): the extracted core now starts up at slow_cold (2.5 V by about
        10 us). The step failures come from steps that jump over the phase drivers' edges; the
        pump-core benches cap the step at 50 ps and the start-up, supply and re-enable benches at
-       0.1 ns. The regulate run at fast_hot and 40 uA still stops (signoff/pending).
+       0.1 ns, and the regulate bench, with gear integration too, at 0.1 ns under load and 0.2 ns at no load.
      - Every bench must run to its end at every corner: a run with no value fails its row.
    * - 11
      - The loop never gave a single pulse: the pulse gate acted on the previous cycle's decision.

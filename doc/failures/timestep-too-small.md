@@ -41,5 +41,8 @@ had stopped then ran through: the start-up at typ (stopped at 5.9 us with 0.25 n
 (stopped at 3.5 us with gear and trtol=2, and at 18.2 us with trapezoidal integration and trtol=1), and the
 supply bench at fast_hot (stopped at 8.9 us). The cost is about 50 minutes for the start-up at slow_cold.
 After the delay cell's output stage was strengthened, the regulate run at fast_hot and 40 uA (trapezoidal,
-0.2 ns steps), which had run through before, stopped at 2.81 us in the CI run on a fresh clone. It is open
-in signoff/pending; the same step cap was not tried there, because the no-load run of that bench is 48 us long.
+0.2 ns steps), which had run through before, stopped at 2.81 us in the CI run on a fresh clone. The regulate
+bench now integrates with gear as well, with steps of at most 0.1 ns under load and 0.2 ns at no load (the
+no-load record cut from 48 to 30 us, which still holds three whole limit cycles). The fast_hot run at 40 uA then
+ran to its end in 10.5 minutes: 2.503 V mean, 36.0 mV ripple, 49.3 % efficiency, bursts of one (`signoff sim
+signoff/gibcts.toml regulate --corner fast_hot --at iload=40u`, extracted core with CB at 250 pF).

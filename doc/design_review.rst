@@ -227,3 +227,50 @@ their figures are described in the notes under doc/failures/.
      - low
      - README rewritten for a new user.
      - Read on a fresh clone by the CI run.
+
+Review of the reservoir cut
+---------------------------
+
+The drawn core held 193,204 um2 of MIM, over the kit's recommended 174,800 um2 for a chip (rule MIM.gR), so
+the plan was changed to cut CB from 250 to 208 pF (25 units) and nothing else. One reviewer had only the
+specification and the changed plan, worked cases by hand and ran nothing. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The supply shift at slow_cold, 14.0 mV against 15 mV with 250 pF, comes from a charge deficit
+       while the square wave holds VDD at 1.03 V, so it grows as 1/CB: about 16.8 mV with 208 pF.
+     - high
+     - Shown by the supply bench at slow_cold (17.4 mV). VC2 gained a second boost capacitor that
+       ends the fight between pa and the pull-down when ON2 rises; the capacity at 1.03 V rose from
+       35.3 to 44.1 uA (failure note on the supply shift at slow_cold).
+     - Supply bench at slow_cold, extracted core: 9.5 mV (row supply_ripple at every corner).
+   * - 2
+     - The loop-delay term of the output-error budget scales with 1/CB too: 40 uA x 50 ns / 208 pF is
+       9.6 mV, not 8, and the margin is 7.4 mV, not 9. Twenty-five units of 75 um give 211 pF by
+       area, not 208 pF.
+     - low
+     - The budget's margin is taken as 7.4 mV. 208 pF is the plan's 250 pF scaled by 25/30; by
+       area at 1.5 fF/um2 the units give 211 pF now and gave 253 pF before. The benches simulate
+       the units as drawn, so no figure depends on the rounding.
+     - Rows vout_mean at both loads and every corner, and goals mean_output_high_v and
+       mean_output_low_v.
+   * - 3
+     - The ripple at typ rises to about 34 mV and misses the 30 mV stretch row.
+     - low
+     - None: ripple_stretch is printed and gates nothing; the 60 mV row is met.
+     - Row ripple at every corner.
+   * - 4
+     - 165,100 um2 in the core and about 4,100 um2 in the sense block leave about 5,600 um2 (8 pF) of
+       MIM for the rest of a chip; a second CTS stage for a 3.3 V option would break MIM.gR.
+     - low
+     - Recorded: a 3.3 V option must take its flying capacitance out of CB.
+     - The kit's DRC on the drawn core (`signoff run signoff/pump_core.toml`).
+

@@ -36,6 +36,7 @@ set devices [list \
     [list vc2_cb  cap_cmim 5 5 1          vc2_g2b vc2_kick - -] \
     [list vc2_nbl sg13_lv_nmos 2 0.13 1   vc2_nbm vc2_w VSS VSS] \
     [list vc2_ns  sg13_lv_nmos 5 0.13 2   vc2_nmid vc2_on2d VSS VSS] \
+    [list vc2_cb2 cap_cmim 8 8 1          vc2_g2b vc2_on2d - -] \
     [list vc2_pi2 sg13_lv_pmos 2 0.13 1   vc2_on2d vc2_on2b VDD VDD] \
     [list vc2_ni2 sg13_lv_nmos 1 0.13 1   vc2_on2d vc2_on2b VSS VSS] \
     [list vc2_pi1 sg13_lv_pmos 1 0.13 1   vc2_on2b ON2 VDD VDD] \
@@ -74,7 +75,7 @@ set flying [list \
     [list ca  57.7 2 1 VA PH2] \
     [list ch  63.0 1 1 VH VSS] \
 ]
-set reservoir [list cb 75.0 6 5 VOUT VSS]
+set reservoir [list cb 75.0 5 5 VOUT VSS]
 
 # TRACKS
 # Channel tracks from the bottom up: net and height. Nets of VC1 and VC2 lie in separate stretches of the

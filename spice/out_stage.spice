@@ -37,7 +37,8 @@ xca_1 VA PH2 cap_cmim w=57.7u l=57.7u
 xca_2 VA PH2 cap_cmim w=57.7u l=57.7u
 
 * OUTPUT RESERVOIR
-* 250 pF in thirty 75 um units, bottom plates on VSS.
+* 208 pF in twenty-five 75 um units, bottom plates on VSS. Thirty units (250 pF) put the core over
+* the kit's recommended MIM total for a chip (MIM.gR, 174,800 um2); twenty-five leave room for the sense block.
 xcb_01 VOUT VSS cap_cmim w=75u l=75u
 xcb_02 VOUT VSS cap_cmim w=75u l=75u
 xcb_03 VOUT VSS cap_cmim w=75u l=75u
@@ -63,11 +64,6 @@ xcb_22 VOUT VSS cap_cmim w=75u l=75u
 xcb_23 VOUT VSS cap_cmim w=75u l=75u
 xcb_24 VOUT VSS cap_cmim w=75u l=75u
 xcb_25 VOUT VSS cap_cmim w=75u l=75u
-xcb_26 VOUT VSS cap_cmim w=75u l=75u
-xcb_27 VOUT VSS cap_cmim w=75u l=75u
-xcb_28 VOUT VSS cap_cmim w=75u l=75u
-xcb_29 VOUT VSS cap_cmim w=75u l=75u
-xcb_30 VOUT VSS cap_cmim w=75u l=75u
 
 * WIRE LOADS
 * CA bottom plates: 6,700 um2 of Metal5 at about 0.01 fF/um2, plus the drive route.

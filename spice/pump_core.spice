@@ -69,6 +69,7 @@ xvc2_ns vc2_nmid vc2_on2d VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xvc2_nbh vc2_g2b VDD vc2_nbm VSS sg13_hv_nmos w=4u l=0.6u ng=1
 xvc2_nbl vc2_nbm vc2_w VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xvc2_cb vc2_g2b vc2_kick cap_cmim w=5u l=5u
+xvc2_cb2 vc2_g2b vc2_on2d cap_cmim w=8u l=8u
 
 * OUTPUT RESERVOIR
 xcb_01 VOUT VSS cap_cmim w=75u l=75u
@@ -96,9 +97,4 @@ xcb_22 VOUT VSS cap_cmim w=75u l=75u
 xcb_23 VOUT VSS cap_cmim w=75u l=75u
 xcb_24 VOUT VSS cap_cmim w=75u l=75u
 xcb_25 VOUT VSS cap_cmim w=75u l=75u
-xcb_26 VOUT VSS cap_cmim w=75u l=75u
-xcb_27 VOUT VSS cap_cmim w=75u l=75u
-xcb_28 VOUT VSS cap_cmim w=75u l=75u
-xcb_29 VOUT VSS cap_cmim w=75u l=75u
-xcb_30 VOUT VSS cap_cmim w=75u l=75u
 .ends pump_core

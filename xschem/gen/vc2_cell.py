@@ -42,6 +42,9 @@ DEVICES = [
     dev(HN, "nbh", "w=4u l=0.6u", d="G2B", g="VDD", s="nbm", b="VSS"),
     dev(LN, "nbl", "w=2u l=0.13u", d="nbm", g="W", s="VSS", b="VSS"),
     (C, "cb", "w=5u l=5u", {"p": "G2B", "m": "kick"}),
+    # ON2's rise lifts G2B once more, so pa is nearly off while ns pulls G2 down: without it pa and the
+    # pull-down fought until pb had lifted G2B, and at slow_cold and 1.03 V that took 0.86 pC a pulse from VH
+    (C, "cb2", "w=8u l=8u", {"p": "G2B", "m": "on2d"}),
 ]
 NOTES = [
     ("input inverters on VDD", 0),
@@ -50,6 +53,7 @@ NOTES = [
     ("latch on VH; pb only refreshes G2B, so it is weak and long", 18),
     ("cascoded pull-down, upper gate at VDD; the NMOS below sees at most VDD", 20),
     ("G2B is pulled down only in the window, then lifted by about 0.8 V by cb, so pa never sees all of VH", 22),
+    ("ON2's rise lifts G2B again through cb2, so pa yields to the pull-down", 23),
 ]
 
 write(f"{OUT}/vc2.sch", PINS, DEVICES, NOTES, "xschem/gen/vc2_cell.py")

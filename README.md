@@ -9,7 +9,7 @@ SAR trims the comparator's offset with both inputs on the reference while the pu
     CLK 20 MHz --> clkgen --PH1--> C1 bottom            PH2 --> CA bottom
     EN  ------->  (gate, sequencer,  OFF1 -> VC1 -> G1 -> MP1      ON2 -> VC2 -> G2 -> MA
                    drivers)                VDD --MP1--> V1 --MA--> VA --MD--> VOUT --> load
-                     ^ PUMP, READY                          (MD gate: V1)      |  CB 250 pF
+                     ^ PUMP, READY                          (MD gate: V1)      |  CB 208 pF
     VREF 0.80 V --> sense: StrongARM + trim DAC <-- cal switch <-- rhigh divider
                      ^ T5..T0, CAL
                    trim_sar (SystemVerilog; d_cosim in ngspice, sg13g2_stdcell in the flow)

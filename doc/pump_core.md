@@ -16,9 +16,9 @@ and total width per model, so a change in a block must be made in both.
 - Above the row runs a channel of horizontal Metal3 tracks, one per net. Devices reach their tracks on Metal2
   drops and the capacitors on Metal4 drops, so the two never cross on one layer.
 - Above the channel sit VC1's boost capacitor, C1 (4 units), CA (2 units) and CH, each array with a Metal5 bar
-  joining its bottom plates and a TopMetal1 bar under it joining its top plates. VC2's 5 um boost capacitor
-  stands in the transistor row next to its latch.
-- CB (6 by 5 units of 75 um) fills the top. Its plates come down a lane on the right, VOUT on TopMetal1 and VSS
+  joining its bottom plates and a TopMetal1 bar under it joining its top plates. VC2's two boost capacitors
+  (5 and 8 um) stand in the transistor row next to its latch.
+- CB (5 by 5 units of 75 um, 208 pF) fills the top. Its plates come down a lane on the right, VOUT on TopMetal1 and VSS
   on Metal5.
 
 The flying capacitors have their bottom plates on the clock side (C1 on PH1, CA on PH2), and CB and CH have

@@ -207,7 +207,7 @@ their figures are described in the notes under doc/failures/.
      - Kept: calibration repeats at every enable, so a re-enable also corrects the offset's drift since
        the last one. The dip is stated in the README.
      - reenable bench (row reenable_recovery at typ): 1.82 V least, back within 2 % 3.1 us after EN
-       rises.
+       rises; with CB at 208 pF 1.69 V least and 3.0 us.
    * - 10
      - Whole-circuit runs stopped with "timestep too small" at fast_hot, and the slow_cold start-up
        parked at 1.02 V.

@@ -21,42 +21,44 @@ every other block from its schematic (leaf cells netlisted from xschem, blocks a
 kit models). The pump-core bench of signoff/gibcts.toml meters the core's schematic blocks one by one, and
 signoff/pump_core.toml judges the drawn core alone on its extracted netlist.
 
-The figures come from the `bash .ci/run` on a fresh clone of this design: its `signoff run
-signoff/gibcts.toml` took 60 minutes and ended SIGNOFF FAIL only because the regulate run at fast_hot and
-40 uA stopped with "timestep too small" at 2.81 us. Those four rows are now on the pending list, with the
-figures of the whole sign-off made before the delay cell's output stage was strengthened (marked "before").
-`signoff run signoff/pump_core.toml` ended SIGNOFF OPEN. signoff/pending lists what is open and why.
+The figures come from one `bash .ci/run` on a fresh clone of this design (commit 37eb2b9, CB at 208 pF,
+VC2 with its second boost capacitor), with an empty HOME. Its `signoff run signoff/gibcts.toml` ended
+SIGNOFF OPEN and `signoff run signoff/pump_core.toml` SIGNOFF PASS. signoff/pending lists what is open and why.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Whole circuit regulates from enable (startup.vout_final) | 2.44 to 2.56 V | 2.497 V | 2.497 V | 2.503 V | met |
-| Start-up time, 40 uA | at most 20 us | 5.86 us | 8.52 us | 4.92 us | met |
+| Whole circuit regulates from enable (startup.vout_final) | 2.44 to 2.56 V | 2.498 V | 2.497 V | 2.504 V | met |
+| Start-up time, 40 uA | at most 20 us | 5.28 us | 7.40 us | 4.50 us | met |
 | Pump edges during calibration | 0 | 0 | 0 | 0 | met |
-| Least stress margin, start-up | at least 0 V | 0.19 V | 0.29 V | 0.11 V | met |
-| Least stress margin, supply square wave | at least 0 V | 0.14 V | 0.24 V | 0.054 V | met, thin at fast_hot |
-| Mean output, 0 and 40 uA (regulate) | 2.44 to 2.56 V | 2.507 / 2.499 V | 2.503 / 2.498 V | 2.511 V / no value (2.502 V before) | open at fast_hot, 40 uA |
-| Ripple at 40 uA | at most 60 mV | 28.0 mV | 19.1 mV | no value (35.8 mV before) | open at fast_hot |
-| Supply square wave, mean shift | at most 15 mV | 1.7 mV | 14.0 mV | 0.04 mV | met, thin at slow_cold |
-| Efficiency at 40 uA | at least 45 % | 52.3 % | 46.0 % | no value (49.3 % before) | open at fast_hot, thin at slow_cold |
+| Least stress margin, start-up | at least 0 V | 0.19 V | 0.30 V | 0.092 V | met |
+| Least stress margin, supply square wave | at least 0 V | 0.14 V | 0.25 V | 0.055 V | met, thin at fast_hot |
+| Mean output, 0 and 40 uA (regulate) | 2.44 to 2.56 V | 2.510 / 2.499 V | 2.505 / 2.497 V | 2.513 / 2.505 V | met |
+| Ripple at 40 uA | at most 60 mV | 33.1 mV | 22.6 mV | 41.3 mV | met |
+| Supply square wave, mean shift | at most 15 mV | 1.1 mV | 9.5 mV | 1.2 mV | met |
+| Efficiency at 40 uA | at least 45 % | 52.1 % | 48.5 % | 49.1 % | met |
 | No-load supply current | at most 20 uA | 7.9 uA | | | met |
 | Threshold after trim, 12 samples | within 60 mV of 2.50 V | 2.4956 to 2.5123 V (-10.0 to +6.7 mV from the unmatched 2.5056 V); mean and 3 sigma +21.5 mV | | | met at typ |
 | Trim drift, 6 samples, code held across the extremes | within 60 mV | see "Trim across the ranges" | | | met |
-| Predicted mean output after trim, 0 and 40 uA | 2.44 to 2.56 V | 2.489 to 2.514 V (goals) | | | met |
-| Most pulses in one burst at 40 uA | 1 (2 at slow_cold) | 1 | 3 | no value (1 before) | open |
-| Re-enable, EN low 3 us at 40 uA: least output, recovery within 2 % | at most 20 us | 1.833 V, 3.03 us | | | met |
-| Pump core (schematic): edge order, least dead time | in order, at least 1 ns | 1.21 ns | 1.38 ns | 0.02 ns, MA on for 25 ps | open at fast_hot |
-| Pump core (schematic): charge back through MP1 / MA / MD | at most 0.2 / 0.5 / 0.5 pC | 0.00001 / 0.0001 / 0.007 pC | 0.00001 / 0.000002 / 0.006 pC | 0.0001 / 0.002 / 0.011 pC | met |
-| Pump core (schematic): overhead, VC2 from VH, VC1 from V1 | at most 5 / 0.6 / 0.4 pC | 3.99 / 0.21 / 0.24 pC | 4.13 / 0.47 / 0.18 pC | 4.64 / 0.12 / 0.29 pC | met |
-| Pump core (schematic): capacity into 2.50 V | at least 40 uA | 124 uA | 62.9 uA | 188 uA | met |
-| Pump core (extracted, signoff/pump_core.toml): capacity into 2.50 V | at least 40 uA | 119.3 uA | 55.3 uA | 184.4 uA | met |
-| Pump core (drawn): DRC, LVS, LU.b and wide-line spacing | clean | MIM.gR (area recommendation per chip) fails; LVS matches; 0 and 0 | | | open (MIM.gR) |
-| Clock generator: gate margin, next-cycle check | at least 1 ns, 1 | 1.72 ns, 1 | 1.36 ns, 1 | 2.29 ns, 1 | met |
-| Sense: trim step up and down, VDD current | 0.6 to 1.5 mV, at most 4 uA | | 0.77 / 0.84 mV, 1.2 uA | 1.29 / 1.22 mV, 1.6 uA | met (slow_cold and fast_hot are the extremes) |
+| Predicted mean output after trim, 0 and 40 uA | 2.44 to 2.56 V | 2.489 to 2.516 V (goals) | | | met |
+| Most pulses in one burst at 40 uA | 1 (2 at slow_cold) | 1 | 3 | 1 | open at slow_cold |
+| Re-enable, EN low 3 us at 40 uA: least output, recovery within 2 % | at most 20 us | 1.69 V, 3.03 us | | | met |
+| Pump core (schematic): edge order, least dead time | in order, at least 1 ns | 1.21 ns | 1.37 ns | 0.02 ns, MA on for 25 ps | open at fast_hot |
+| Pump core (schematic): charge back through MP1 / MA / MD | at most 0.2 / 0.5 / 0.5 pC | 0.00001 / 0.0001 / 0.007 pC | 0.00001 / 0.000003 / 0.007 pC | 0.0001 / 0.002 / 0.012 pC | met |
+| Pump core (schematic): overhead, VC2 from VH, VC1 from V1 | at most 5 / 0.6 / 0.4 pC | 4.12 / 0.29 / 0.24 pC | 4.00 / 0.46 / 0.18 pC | 4.78 / 0.20 / 0.29 pC | met |
+| Pump core (schematic): capacity into 2.50 V | at least 40 uA | 122 uA | 63.3 uA | 187 uA | met |
+| Pump core (extracted, signoff/pump_core.toml): capacity into 2.50 V | at least 40 uA | 118.3 uA | 58.2 uA | 183.3 uA | met |
+| Pump core (drawn): DRC, LVS, LU.b and wide-line spacing | clean | no DRC error, LVS matches, 0 and 0 | | | met |
+| Clock generator: gate margin, next-cycle check | at least 1 ns, 1 | 1.59 ns, 1 | 1.36 ns, 1 | 2.29 ns, 1 | met |
+| Sense: trim step up and down, VDD current | 0.6 to 1.5 mV, at most 4 uA | 1.03 / 1.09 mV, 1.4 uA | 0.77 / 0.84 mV, 1.2 uA | 1.29 / 1.22 mV, 1.6 uA | met |
 | Logic bench, reset test, flow slack and routing | | 0 failures, 44 cases, 0 unknown, 23.5 / 0.08 ns slack, 0 violations | | | met |
 | Model rows | | | | | not built |
 
+The drawn core holds 165,142 um2 of MIM, under the kit's recommended 174,800 um2 for a chip with the sense
+block's 4,094 um2 added (doc/failures/mim-area.md).
+
 A re-enable repeats the calibration with the pump at rest, so the output falls further than the disable
-alone takes it: 1.83 V least after EN was low for 3 us at 40 uA, back within 2 % 3.0 us after EN rises (typ).
+alone takes it: 1.69 V least after EN was low for 3 us at 40 uA (1.83 V with CB at 250 pF), back within 2 % 3.0 us after EN rises (typ,
+re-enable bench, extracted core).
 We keep the calibration at every enable, because it also corrects the offset's drift since the last one.
 
 ## Running it
@@ -105,26 +107,27 @@ Other targets: `make layout` writes build/gds/pump_core.gds, `make layout-png` t
 
 ## Bench CPU time
 
-Minutes per run in the whole `signoff run signoff/gibcts.toml` of this design, eight runs at a time on eight
-cores with one ngspice thread each and other work on the machine; the sign-off took 61 minutes. The start-up
-and supply runs were then given steps of at most 0.1 ns, which makes them slower: the reruns took about 20
-minutes at typ and 50 at slow_cold for the start-up, and 20 for the supply bench at fast_hot. With them the
-benches sum to roughly 390 CPU minutes, over the 200 that a two-core machine could finish in CI's time, so a
-slower machine needs the timestep failures solved another way.
+The CI run behind the results table took 94 minutes of wall time and 384 CPU minutes; its `signoff run
+signoff/gibcts.toml` took 91 minutes. Three other jobs shared the eight cores for most of it (the load
+average stayed between 9 and 12), so each run below took about twice what it takes alone: for example the
+regulate run at fast_hot and 40 uA took 10.5 minutes alone and 21.6 minutes in CI. Even on an idle machine
+384 CPU minutes need about 48 minutes on eight cores, against the 30 minutes that CI is meant to take, so CI
+time is on the pending list.
 
-| Bench | Runs | Minutes per run |
+| Bench | Runs | Minutes per run in that CI run |
 |---|---|---|
-| startup (12 us; 22 us at slow_cold) | 3, and one for the planted fault | 18 to 20; about 50 at slow_cold |
-| regulate, 40 uA (10 us) | 3 | 9 to 14 |
-| regulate, no load (48 us) | 3 | 34 to 38 |
-| supply (10 us) | 3 | 7 to 20 |
-| reenable (14 us) | 1 | 14 |
-| trim (4.8 us, 12 mismatch samples and one without, at typ) | 13 | 1 to 2 |
-| trim_drift (6 samples, four decks each) | 6 | 2 to 3 |
-| core (2.5 us, schematic) | 3 | 2 |
-| clkgen, sense | 3 each | 1 |
-| logic, reset, flow (Icarus and OpenROAD) | 1 each | under 2 |
-| pump_core.toml: DRC, extraction, LVS, rules, capacity (extracted) | | 3 to 5 in all |
+| startup (12 us; 22 us at slow_cold) | 3 | 28 to 30; 60 at slow_cold |
+| regulate, 40 uA (10 us) | 3 | 22 to 27 |
+| regulate, no load (30 us) | 3 | 36 to 37 |
+| supply (10 us) | 3 | 22 to 28 |
+| reenable (14 us) | 1 | 24 |
+| trim (4.8 us, 12 mismatch samples and one without, at typ) | 13 | 3 to 3.5 |
+| trim_drift (6 samples, four decks each) | 6 | about 4 |
+| core (2.5 us, schematic) | 3 | 2.5 |
+| clkgen, sense | 3 each | 1.5 to 2 |
+| logic, reset, flow (Icarus and OpenROAD) | 1 each | under 3 |
+| planted faults (a start-up at typ in that run) | 1 | 17 |
+| pump_core.toml: DRC, extraction, LVS, rules, capacity (extracted) | | 2.5 in all |
 
 ## Trim across the ranges
 
@@ -151,17 +154,17 @@ seeds of the trim bench's twelve. The thresholds are read on a 3.3 mV grid, so s
 
 | Seed | Code cold / hot | Error at 85 C, 1.32 V (cold code) | Error at -20 C, 1.08 V (hot code) | Trim bench error, typ |
 |---|---|---|---|---|
-| 1 | 0 / 0 | +4.9 mV | +1.6 mV | +2.3 mV |
-| 2 | 0 / 0 | +4.9 mV | +1.6 mV | +2.3 mV |
-| 3 | +3 / +1 | +11.6 mV | +1.6 mV | -1.1 mV |
-| 4 | 0 / 0 | +4.9 mV | +5.0 mV | +5.6 mV |
-| 5 | +3 / +3 | +4.9 mV | -1.7 mV | -1.1 mV |
-| 6 | 0 / 0 | +14.9 mV | +15.0 mV | +12.3 mV |
+| 1 | 0 / 0 | +1.6 mV | +1.6 mV | -1.1 mV |
+| 2 | +3 / +3 | +4.9 mV | +1.6 mV | +2.3 mV |
+| 3 | -1 / -1 | +14.9 mV | +15.0 mV | +12.3 mV |
+| 4 | -7 / -3 | -5.1 mV | +18.3 mV | +2.3 mV |
+| 5 | +1 / 0 | +1.6 mV | -5.0 mV | -1.1 mV |
+| 6 | +3 / +3 | +1.6 mV | -1.7 mV | -1.1 mV |
 
-Runs: `signoff sim signoff/gibcts.toml trim trim_drift --corner typ -j 2` for the table, and
-`signoff sim signoff/gibcts.toml trim_drift --corner typ -j 2` for the rows, schematic, with the same
-figures. Both rows are met: mean plus 3 sigma is 21.0 mV hot (7.7 + 3 x 4.4 mV) and 21.4 mV cold
-(3.9 + 3 x 5.8 mV), against 60 mV.
+The table and the rows come from the CI run behind the results table (`signoff run signoff/gibcts.toml`,
+schematic, typ). Both rows are met: the mean and 3 sigma span -16.5 to +23.0 mV hot (3.3 +- 3 x 6.6 mV) and
+-23.3 to +33.2 mV cold (5.0 +- 3 x 9.4 mV), against 60 mV. Seed 4 moves its code by four steps between
+the extremes, the largest drift of the six.
 
 The decks of one sample must share one draw, because the code is found in one deck and held in another. The
 bench trim_drift_draw, which no row runs, calibrates at each extreme and then ramps VOUT with trim_sar still
@@ -180,8 +183,8 @@ vout_mean_typ_high and vout_mean_typ_low carry the parts, and the goals judge th
 
 | Goal | Sum | Value | Limit |
 |---|---|---|---|
-| mean_output_high_v | 2.5074 (no load) + 2.5123 - 2.5056 V | 2.514 V | 2.44 to 2.56 V |
-| mean_output_low_v | 2.4991 (40 uA) + 2.4956 - 2.5056 V | 2.489 V | 2.44 to 2.56 V |
+| mean_output_high_v | 2.5095 (no load) + 2.5123 - 2.5056 V | 2.516 V | 2.44 to 2.56 V |
+| mean_output_low_v | 2.4993 (40 uA) + 2.4956 - 2.5056 V | 2.489 V | 2.44 to 2.56 V |
 
 The sums are those of the whole `signoff run signoff/gibcts.toml` of this design, with the drawn core
 extracted in the regulate runs.

@@ -2,9 +2,15 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 SPICE    := $(wildcard spice/*.spice)
+CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+TYPICAL  := $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+MODELS   := $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
+SAR_RTL   := rtl/trim_sar.sv
+SAR_GATES := build/rtl/trim_sar_gates.v
+LOGIC_DIR := build/rtl
 export TMPDIR := /tmp
 
-.PHONY: setup python-setup all netlists rtl saves test signoff clean logic-bench reset-test layout layout-png layout-rules crossings
+.PHONY: setup python-setup all netlists rtl gates saves test signoff clean logic-bench reset-test layout layout-png layout-rules crossings
 
 all: netlists rtl saves layout
 
@@ -25,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	rm -f build/xschem/$*.raw.spice
 
-rtl: build/rtl/trim_sar.vvp
+rtl: build/rtl/trim_sar.vvp $(SAR_GATES)
 
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	@mkdir -p build/rtl
@@ -47,16 +53,35 @@ build/stress/supply.save: benches/supply.sp $(SPICE) $(NETLISTS) measure/netlist
 	@mkdir -p build/stress
 	python3 -m measure.netlist $< --cells $(NETLISTS) --extra vout > $@
 
-# Icarus runs of the logic alone; each prints its figures as name = number.
-logic-bench: rtl/trim_sar.sv tb/trim_sar_tb.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/trim_sar_tb.vvp rtl/trim_sar.sv tb/trim_sar_tb.sv
-	vvp -n build/rtl/trim_sar_tb.vvp
+gates: $(SAR_GATES)
 
-reset-test: rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/trim_sar_reset_tb.vvp rtl/trim_sar.sv tb/trim_sar_reset_tb.sv
-	vvp -n build/rtl/trim_sar_reset_tb.vvp
+# Yosys netlist of trim_sar on the kit's cells, for the gate-level runs of both benches
+$(SAR_GATES): $(SAR_RTL)
+	@mkdir -p $(dir $@)
+	yosys -q -p 'read_slang $<; synth -top trim_sar; dfflibmap -liberty $(TYPICAL); abc -liberty $(TYPICAL); opt_clean; write_verilog -noattr $@'
+	test -s $@
+
+# Each bench runs on the RTL and on the gate netlist, with a log for each view. The kit's models make Icarus
+# print 68 'sorry: ifnone' lines for their edge-sensitive paths, which are harmless, so they go to a log.
+define both_views
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/$(1)_rtl.vvp $(SAR_RTL) tb/$(1).sv
+	vvp -n $(LOGIC_DIR)/$(1)_rtl.vvp > $(LOGIC_DIR)/$(1)_rtl.log || { cat $(LOGIC_DIR)/$(1)_rtl.log; exit 1; }
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/$(1)_gates.vvp $(MODELS) $(SAR_GATES) tb/$(1).sv \
+	  2> $(LOGIC_DIR)/$(1)_gates.iverilog.log || { cat $(LOGIC_DIR)/$(1)_gates.iverilog.log; exit 1; }
+	vvp -n $(LOGIC_DIR)/$(1)_gates.vvp > $(LOGIC_DIR)/$(1)_gates.log || { cat $(LOGIC_DIR)/$(1)_gates.log; exit 1; }
+endef
+
+# Each prints its counts for both views, then the worse of the two under the plain name.
+logic-bench: $(SAR_RTL) $(SAR_GATES) tb/trim_sar_tb.sv measure/logic.py
+	$(call both_views,trim_sar_tb)
+	python3 -m measure.logic --sum failures --least cases \
+	  rtl=$(LOGIC_DIR)/trim_sar_tb_rtl.log gates=$(LOGIC_DIR)/trim_sar_tb_gates.log
+
+reset-test: $(SAR_RTL) $(SAR_GATES) tb/trim_sar_reset_tb.sv measure/logic.py
+	$(call both_views,trim_sar_reset_tb)
+	python3 -m measure.logic --sum unknown_outputs \
+	  rtl=$(LOGIC_DIR)/trim_sar_reset_tb_rtl.log gates=$(LOGIC_DIR)/trim_sar_reset_tb_gates.log
 
 layout: build/gds/pump_core.gds
 

@@ -17,10 +17,11 @@ module trim_sar_reset_tb;
 
   always #5 if (checking && (^{cal, ready, trim}) === 1'bx) begin
     unknown++;
-    $display("unknown output at %0t ns: cal %b ready %b trim %b", $time, cal, ready, trim);
+    $display("unknown output at %0t: cal %b ready %b trim %b", $realtime, cal, ready, trim);
   end
 
   initial begin
+    $timeformat(-9, 0, " ns", 0);
     repeat (2) @(posedge clk);
     #1 checking = 1;
     if ({cal, ready, trim} !== 8'b0) begin

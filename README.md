@@ -52,8 +52,14 @@ figures of the whole sign-off made before the delay cell's output stage was stre
 | Pump core (drawn): DRC, LVS, LU.b and wide-line spacing | clean | MIM.gR (area recommendation per chip) fails; LVS matches; 0 and 0 | | | open (MIM.gR) |
 | Clock generator: gate margin, next-cycle check | at least 1 ns, 1 | 1.72 ns, 1 | 1.36 ns, 1 | 2.29 ns, 1 | met |
 | Sense: trim step up and down, VDD current | 0.6 to 1.5 mV, at most 4 uA | | 0.77 / 0.84 mV, 1.2 uA | 1.29 / 1.22 mV, 1.6 uA | met (slow_cold and fast_hot are the extremes) |
-| Logic bench, reset test, flow slack and routing | | 0 failures, 44 cases, 0 unknown, 23.5 / 0.08 ns slack, 0 violations | | | met |
+| Logic bench, reset test, flow slack and routing | 0 failures, at least 32 cases, 0 unknown, slack at least 0 ns, 0 violations | 0 failures, 44 cases and 0 unknown in each view (RTL, gates); setup 23.46 ns (slow), hold 0.081 ns (fast); 0 violations | | | met |
 | Model rows | | | | | not built |
+
+The logic row comes from `signoff sim signoff/gibcts.toml logic`, `signoff sim signoff/gibcts.toml reset` and
+`bash flow/run.sh`. Both Icarus benches run on the RTL and on the Yosys netlist of trim_sar in kit cells
+(sg13g2_stdcell models), and the row takes the worse view: failures and unknown outputs summed, the fewer
+cases. The flow times the routed block with its extracted parasitics on the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty, one at a time, with a 5 % derate, and the row takes the worse corner.
 
 A re-enable repeats the calibration with the pump at rest, so the output falls further than the disable
 alone takes it: 1.83 V least after EN was low for 3 us at 40 uA, back within 2 % 3.0 us after EN rises (typ).
@@ -87,6 +93,9 @@ PASS, its last line, is signed off; SIGNOFF OPEN means that everything that fail
 Other targets: `make layout` writes build/gds/pump_core.gds, `make layout-png` the plot in doc/,
 `make layout-rules` measures LU.b and the wide-line spacing of the drawn core with our own script, and
 `make crossings` runs each block's shortest bench at the crossings of the ranges (doc/crossings.md).
+`make gates` writes build/rtl/trim_sar_gates.v, the Yosys netlist of trim_sar on the kit's typical
+Liberty. `make logic-bench` and `make reset-test` run their bench on the RTL and on that netlist, and print
+each view's counts and then the worse of the two.
 
 ## Layout of the project
 
@@ -98,7 +107,7 @@ Other targets: `make layout` writes build/gds/pump_core.gds, `make layout-png` t
 | scripts/ | the crossings run |
 | rtl/, tb/ | trim_sar.sv, its Icarus benches and the stand-in that holds one trim code |
 | benches/ | plain ngspice decks |
-| measure/ | Python measurement code for the benches' post scripts, and the layout rule check |
+| measure/ | Python measurement code for the benches' post scripts, the logic benches' counts and the layout rule check |
 | flow/ | the OpenROAD run of trim_sar |
 | signoff/ | the locked limits, our configuration and the pending list |
 | doc/ | design review and design failure notes |

@@ -1,17 +1,14 @@
-gibcts model: sense blocks side by side on one VOUT ramp, each with its own supply, clock route, reference and trim code
+gibcts model: sense blocks side by side, each with its own VOUT ramp, supply, clock, reference and trim code
 
 .include ../spice/sense.spice
 
-* The script sets the ramp here and writes one block of sources and one sense instance per copy below.
-.param vstart=2.38 vstop=2.62 ramp_at=100n ramp_stop=5u tstop=5.1u
-
-* VOUT
-vout_source vout_drive 0 pwl(0 {vstart} {ramp_at} {vstart} {ramp_stop} {vstop})
-rout vout_drive vout 100
+* The script sets the ramp's times here and writes the sources and one sense instance per copy below. Every
+* copy ramps its own VOUT over the same comparisons, from its own start to its own stop.
+.param ramp_at=110n ramp_stop=2.11u tstop=2.165u
 
 * COPIES
 
-.tran 1n {tstop}
+.tran 0.2n {tstop}
 
 .control
 set num_threads=1

@@ -63,15 +63,34 @@ def code_bits(code):
     return [int(code < 0)] + [magnitude >> bit & 1 for bit in range(4, -1, -1)]
 
 
+class Ramp:
+    """VOUT held at start until the ramp begins, then rising one step a comparison to stop."""
+
+    def __init__(self, steps, begin=110e-9):
+        if steps < 2 or begin < CLOCK_RISE + PERIOD:
+            raise ValueError(f"a ramp of {steps} steps from {begin:g} s")
+        self.steps, self.begin = int(steps), begin
+
+    @property
+    def end(self):
+        return self.begin + self.steps * PERIOD
+
+    def knobs(self):
+        # One comparison past the top of the ramp reads its last decision.
+        return {"ramp_at": self.begin, "ramp_stop": self.end, "tstop": self.end + PERIOD + 5e-9}
+
+
 class Copy:
-    """One sense instance with its own supply, clock source and route, reference RC and trim code.
+    """One sense instance with its own VOUT ramp, supply, clock source and route, reference RC and trim code.
 
-    codes is one signed code, or one per comparison (held from the middle of the precharge before it)."""
+    codes is one signed code, or one per comparison (each set in the precharge before its comparison)."""
 
-    def __init__(self, name, supply, codes, cal=False):
+    def __init__(self, name, supply, codes, levels, cal=False):
         if not re.fullmatch(r"[a-z][a-z0-9]*", name):
             raise ValueError(f"copy name {name!r}")
-        self.name, self.supply, self.cal = name, supply, cal
+        if not levels[1] > levels[0]:
+            raise ValueError(f"copy {name}: the ramp from {levels[0]} to {levels[1]} V does not rise")
+        self.name, self.supply, self.levels, self.cal = name, supply, tuple(levels), cal
         self.codes = [codes] if np.isscalar(codes) else list(codes)
         for code in self.codes:
             code_bits(code)
@@ -88,8 +107,11 @@ class Copy:
 
     def lines(self):
         n = self.name
+        start, stop = self.levels
         bits = [f"t{bit}_{n}" for bit in range(5, -1, -1)]
         text = [f"* COPY {n.upper()}",
+                f"vout_source_{n} vout_drive_{n} 0 pwl(0 {start:.9g} {{ramp_at}} {start:.9g} {{ramp_stop}} {stop:.9g})",
+                f"rout_{n} vout_drive_{n} vout_{n} 100",
                 f"vsupply_{n} supply_{n} 0 {self.supply:.6g}",
                 f"rsupply_{n} supply_{n} vdd_{n} 0.5",
                 f"vclock_{n} clock_{n} 0 pulse(0 {self.supply:.6g} 10n 1n 1n 24n 50n)",
@@ -99,13 +121,14 @@ class Copy:
                 f"cref_{n} vref_{n} 0 1p",
                 f"vcal_{n} cal_{n} 0 {self.supply if self.cal else 0:.6g}"]
         text += [self._bit_source(bit, net) for bit, net in zip(range(5, -1, -1), bits)]
-        text += [f"xsense_{n} vdd_{n} 0 vout vref_{n} cal_{n} cmpclk_{n} {' '.join(bits)} pump_{n} sense",
+        text += [f"xsense_{n} vdd_{n} 0 vout_{n} vref_{n} cal_{n} cmpclk_{n} {' '.join(bits)} pump_{n} sense",
                  "* 20 fF of route and a kit-cell input",
                  f"cpump_{n} pump_{n} 0 23f"]
         return text
 
     def saves(self):
-        return [f"v(pump_{self.name})", f"v(xsense_{self.name}.tap)", f"v(cmpclk_{self.name})"]
+        n = self.name
+        return [f"v(vout_{n})", f"v(pump_{n})", f"v(xsense_{n}.tap)", f"v(cmpclk_{n})"]
 
 
 # DECKS
@@ -125,12 +148,11 @@ def _read_in(template):
 
 
 def sense_deck(header, netlist, copies, ramp):
-    """The sense template with its knobs set and the copies written in; ramp is (start, stop, begin, end)."""
-    start, stop, begin, end = ramp
-    knobs = f".param vstart={start:.9g} vstop={stop:.9g} ramp_at={begin:.9g} ramp_stop={end:.9g} tstop={end + PERIOD + 5e-9:.9g}"
+    """The sense template with the ramp's times set and the copies written in."""
+    knobs = ".param " + " ".join(f"{name}={value:.9g}" for name, value in ramp.knobs().items())
     body, knob_lines, copy_lines = [], 0, 0
     for line in _read_in(SENSE_TEMPLATE):
-        if line.startswith(".param vstart="):
+        if line.startswith(".param ramp_at="):
             body.append(knobs)
             knob_lines += 1
         elif line.strip() == "* COPIES":
@@ -142,7 +164,10 @@ def sense_deck(header, netlist, copies, ramp):
             body.append(line)
     if knob_lines != 1 or copy_lines != 1 or not copies:
         raise SimulationError(f"{SENSE_TEMPLATE}: needs one knob line, one COPIES mark and a copy")
-    saves = ["v(vout)"] + [name for copy in copies for name in copy.saves()]
+    names = [copy.name for copy in copies]
+    if len(set(names)) != len(names):
+        raise SimulationError(f"copy names repeat: {names}")
+    saves = [name for copy in copies for name in copy.saves()]
     text = "\n".join(body).replace("write model_sense.raw", "write model_sense.raw " + " ".join(saves))
     return f"* {SENSE_TEMPLATE.stem}\n{header}.include \"{netlist}\"\n.save {' '.join(saves)}\n{text}\n.end\n"
 
@@ -178,7 +203,7 @@ def decisions(plot, name, supply):
     pump = np.interp(reads, time, rawfile.vector(plot, f"pump_{name}"))
     if np.any(np.abs(pump - supply / 2) < supply / 4):
         raise waveform.MeasureError(f"copy {name}: PUMP is neither low nor high at a read")
-    levels = np.interp(compares[:-1], time, rawfile.vector(plot, "vout"))
+    levels = np.interp(compares[:-1], time, rawfile.vector(plot, f"vout_{name}"))
     return levels, pump > supply / 2
 
 
@@ -195,7 +220,7 @@ def ramp_threshold(levels, pumps, name="copy"):
 
 def tap_ratio(plot, name):
     """TAP over VOUT at the operating point that starts the run."""
-    vout = rawfile.vector(plot, "vout")[0]
+    vout = rawfile.vector(plot, f"vout_{name}")[0]
     if vout <= 0:
         raise waveform.MeasureError("VOUT starts at or below zero")
     return rawfile.vector(plot, f"xsense_{name}.tap")[0] / vout

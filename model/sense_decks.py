@@ -14,6 +14,7 @@ NOISE_TEMPLATE = ROOT / "benches" / "model_noise.sp"
 PERIOD = 50e-9
 CLOCK_RISE = 10e-9
 REFERENCE = 0.8
+LEVEL_TOLERANCE = 1e-5
 
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open|Too (few|many) parameters|Undefined parameter|"
@@ -193,24 +194,27 @@ def check_log(log, returncode, folder):
 # READING
 
 def decisions(plot, name, supply):
-    """(VOUT at each comparison, pump decision of that comparison) for one copy."""
+    """(VOUT at each comparison, pump decision of that comparison) for one copy, from the second comparison on.
+
+    The first comparison starts from the operating point's latch state, so its decision is left out."""
     time = rawfile.vector(plot, "time")
     compares = waveform.crossings(time, rawfile.vector(plot, f"cmpclk_{name}"), supply / 2, 1)
-    if len(compares) < 3:
-        raise waveform.MeasureError(f"copy {name}: fewer than three comparisons")
+    if len(compares) < 4:
+        raise waveform.MeasureError(f"copy {name}: fewer than four comparisons")
     # Each decision is read just before the next comparison starts, once the latch has settled.
-    reads = compares[1:] - 1e-9
+    reads = compares[2:] - 1e-9
     pump = np.interp(reads, time, rawfile.vector(plot, f"pump_{name}"))
     if np.any(np.abs(pump - supply / 2) < supply / 4):
         raise waveform.MeasureError(f"copy {name}: PUMP is neither low nor high at a read")
-    levels = np.interp(compares[:-1], time, rawfile.vector(plot, f"vout_{name}"))
+    levels = np.interp(compares[1:-1], time, rawfile.vector(plot, f"vout_{name}"))
     return levels, pump > supply / 2
 
 
 def ramp_threshold(levels, pumps, name="copy"):
     """VOUT midway between the last comparison that pumps and the first that skips; the turn must be single."""
     levels, pumps = np.asarray(levels, float), np.asarray(pumps, bool)
-    if len(levels) != len(pumps) or len(levels) < 2 or np.any(np.diff(levels) < 0):
+    # Kickback through the divider's capacitors moves VOUT by microvolts where the ramp is flat.
+    if len(levels) != len(pumps) or len(levels) < 2 or np.any(np.diff(levels) < -LEVEL_TOLERANCE):
         raise waveform.MeasureError(f"{name}: levels must rise and match the decisions")
     turns = np.nonzero(pumps[:-1] & ~pumps[1:])[0]
     if len(turns) != 1 or np.any(~pumps[:turns[0] + 1]) or np.any(pumps[turns[0] + 1:]):

@@ -56,7 +56,7 @@ def nominal(header, netlist, folder, temp, vdd):
     """The unmatched block at one condition: code-0 threshold and ratio, trim steps, and the code found."""
     copies = [_ramp_copy("zero", vdd, 0, ZERO_LEVELS), _ramp_copy("up", vdd, 31, UP_LEVELS),
               _ramp_copy("down", vdd, -31, DOWN_LEVELS),
-              sense_decks.Copy("cal", vdd, CAL_CODES, ZERO_LEVELS, cal=True)]
+              sense_decks.Copy("cal", vdd, CAL_CODES[:1] + CAL_CODES, ZERO_LEVELS, cal=True)]
     text = sense_decks.sense_deck(sense_decks.at_condition(header, temp, vdd), netlist, copies,
                                   sense_decks.Ramp(NOMINAL_STEPS))
     _, plot = sense_decks.run(folder, text, "model_sense.raw")

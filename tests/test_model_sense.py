@@ -110,7 +110,8 @@ def test_decisions_and_threshold_known_answer():
     levels = 2.40 + 0.01 * np.arange(21)
     pumps = levels < 2.505
     found_levels, found = sense_decks.decisions(plot_of(levels, pumps), "zero", 1.2)
-    np.testing.assert_array_equal(found, pumps[:len(found)])
+    np.testing.assert_array_equal(found, pumps[1:len(found) + 1])
+    np.testing.assert_allclose(found_levels, levels[1:len(found) + 1])
     assert sense_decks.ramp_threshold(found_levels, found) == pytest.approx(2.505)
     assert sense_decks.tap_ratio(plot_of(levels, pumps), "zero") == pytest.approx(0.32)
 
@@ -122,6 +123,12 @@ def test_threshold_with_the_edge_swapped_or_no_turn_fails():
             sense_decks.ramp_threshold(levels, pumps)
     with pytest.raises(waveform.MeasureError):
         sense_decks.ramp_threshold(levels[::-1], levels[::-1] < 2.505)
+    # A flat start that dips by microvolts is still a rising ramp; a dip of a millivolt is not.
+    flat = np.concatenate(([2.40, 2.40 - 2e-6], levels[1:]))
+    assert sense_decks.ramp_threshold(flat, flat < 2.505) == pytest.approx(2.505)
+    with pytest.raises(waveform.MeasureError):
+        dipped = np.concatenate(([2.40, 2.40 - 1e-3], levels[1:]))
+        sense_decks.ramp_threshold(dipped, dipped < 2.505)
 
 
 def test_missing_or_garbled_vectors_fail():

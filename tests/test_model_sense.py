@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import numpy as np
@@ -90,6 +91,34 @@ def test_check_log_fails_on_errors_and_exit_codes(tmp_path):
         with pytest.raises(sense_decks.SimulationError):
             sense_decks.check_log(log, code, tmp_path)
 
+def fake_ngspice(folder, monkeypatch, script):
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+
+
+def test_run_without_a_raw_file_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'ngspice-45 done'\n")
+    log, _ = sense_decks.run(tmp_path / "quiet", "* deck\n.end\n")
+    assert "done" in log
+    with pytest.raises(rawfile.RawError):
+        sense_decks.run(tmp_path / "run", "* deck\n.end\n", "model_sense.raw")
+
+
+def test_run_with_a_cut_raw_file_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "printf 'Title: x\\nNo. Variables: 2\\nNo. Points: 10\\n"
+                                        "Variables:\\n 0 time time\\n 1 v(a) voltage\\nBinary:\\n' > model_sense.raw\n")
+    with pytest.raises(rawfile.RawError):
+        sense_decks.run(tmp_path / "cut", "* deck\n.end\n", "model_sense.raw")
+
+
+def test_run_with_an_ngspice_error_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: unknown subckt: sense'\n")
+    with pytest.raises(sense_decks.SimulationError):
+        sense_decks.run(tmp_path / "run", "* deck\n.end\n")
+
 # READING
 
 def plot_of(levels, pumps, supply=1.2, name="zero", tap_ratio=0.32):
@@ -180,6 +209,12 @@ def test_noise_parse_missing_garbled_or_repeated_fails():
                 NOISE_LOG + "comparator_noise = 0.0002\n", ""):
         with pytest.raises(sense_decks.SimulationError):
             noise.parse(log)
+
+
+def test_noise_run_that_prints_no_figures_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'divider_noise = 3.0e-05'\n")
+    with pytest.raises(sense_decks.SimulationError):
+        noise.measure(HEADER, Path("/cells.spice"), tmp_path / "noise")
 
 
 def test_noise_deck_sets_both_bands():

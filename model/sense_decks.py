@@ -16,9 +16,11 @@ CLOCK_RISE = 10e-9
 REFERENCE = 0.8
 LEVEL_TOLERANCE = 1e-5
 
+# A transient operating point fails the run as well, because the divider ratio is read at the operating point
+# and a latch started from one may be left metastable.
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open|Too (few|many) parameters|Undefined parameter|"
-                    r"singular matrix|Gmin stepping failed|source stepping failed")
+                    r"singular matrix|Gmin stepping failed|source stepping failed|Transient op started")
 
 
 class SimulationError(rawfile.RawError):

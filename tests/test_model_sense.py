@@ -87,7 +87,7 @@ def test_sense_deck_with_repeated_names_or_no_copy_fails():
 def test_check_log_fails_on_errors_and_exit_codes(tmp_path):
     sense_decks.check_log("No. of Data Rows : 12\n", 0, tmp_path)
     for log, code in (("Error: unknown subckt: xsense\n", 0), ("doAnalyses: TRAN:  Timestep too small\n", 0),
-                      ("noise simulation(s) aborted\n", 0), ("", 1)):
+                      ("noise simulation(s) aborted\n", 0), ("Note: Transient op started\n", 0), ("", 1)):
         with pytest.raises(sense_decks.SimulationError):
             sense_decks.check_log(log, code, tmp_path)
 

@@ -35,10 +35,6 @@ def other_extreme(temp):
     return hot if temp <= (cold[0] + hot[0]) / 2 else cold
 
 
-def _ramp_copy(name, vdd, code, levels):
-    return sense_decks.Copy(name, vdd, code, levels)
-
-
 def cal_code(decisions, codes=CAL_CODES):
     """Lowest code that pumps with both inputs on VREF, from one decision per code of a rising staircase."""
     decisions = np.asarray(decisions, bool)
@@ -54,8 +50,8 @@ def cal_code(decisions, codes=CAL_CODES):
 
 def nominal(header, netlist, folder, temp, vdd):
     """The unmatched block at one condition: code-0 threshold and ratio, trim steps, and the code found."""
-    copies = [_ramp_copy("zero", vdd, 0, ZERO_LEVELS), _ramp_copy("up", vdd, 31, UP_LEVELS),
-              _ramp_copy("down", vdd, -31, DOWN_LEVELS),
+    copies = [sense_decks.Copy("zero", vdd, 0, ZERO_LEVELS), sense_decks.Copy("up", vdd, 31, UP_LEVELS),
+              sense_decks.Copy("down", vdd, -31, DOWN_LEVELS),
               sense_decks.Copy("cal", vdd, CAL_CODES[:1] + CAL_CODES, ZERO_LEVELS, cal=True)]
     text = sense_decks.sense_deck(sense_decks.at_condition(header, temp, vdd), netlist, copies,
                                   sense_decks.Ramp(NOMINAL_STEPS))
@@ -81,7 +77,7 @@ def held(header, netlist, folder, condition):
     centre = float(condition.threshold(condition.offset_v, 0.0, condition.code))
     span = (centre - HELD_SPAN, centre + HELD_SPAN)
     supplies = {"middle": condition.vdd, "high": condition.vdd + SUPPLY_STEP, "low": condition.vdd - SUPPLY_STEP}
-    copies = [_ramp_copy(name, supply, condition.code, span) for name, supply in supplies.items()]
+    copies = [sense_decks.Copy(name, supply, condition.code, span) for name, supply in supplies.items()]
     text = sense_decks.sense_deck(sense_decks.at_condition(header, condition.temp, condition.vdd), netlist, copies,
                                   sense_decks.Ramp(NOMINAL_STEPS))
     _, plot = sense_decks.run(folder, text, "model_sense.raw")
@@ -94,7 +90,7 @@ def mismatch(header, netlist, folder, condition, seed):
     """(offsets, ratios) of one seed's copies at code 0, input-referred."""
     centre = float(condition.threshold(condition.offset_v, 0.0, 0))
     span = (centre - MISMATCH_SPAN, centre + MISMATCH_SPAN)
-    copies = [_ramp_copy(f"m{index}", condition.vdd, 0, span) for index in range(COPIES_PER_SEED)]
+    copies = [sense_decks.Copy(f"m{index}", condition.vdd, 0, span) for index in range(COPIES_PER_SEED)]
     corner = sense_decks.at_condition(sense_decks.mismatch_header(header, seed), condition.temp, condition.vdd)
     text = sense_decks.sense_deck(corner, netlist, copies, sense_decks.Ramp(MISMATCH_STEPS))
     _, plot = sense_decks.run(folder, text, "model_sense.raw")

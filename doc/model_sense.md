@@ -25,7 +25,11 @@ Every parameter comes from ngspice runs of the sense cells at the corner, made b
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The threshold deck (benches/model_sense.sp) places several sense blocks
 side by side, each with its own VOUT ramp through 100 ohm, supply, clock through 50 ohm, VREF behind 10 kohm
 and 1 pF, trim code and a 23 fF PUMP load, and reads each block's decisions once per comparison. The first
-comparison of every run is left out, since it starts from the latch state of the operating point.
+comparison of every run is left out, since it starts from the latch state of the operating point, and a run
+whose operating point falls back to a transient one fails. The deck integrates with gear at steps of at most
+0.2 ns. Trap stopped one mismatch run at 0.1 ns with 'timestep too small' in its first nanosecond; gear at
+0.1 ns then gave that run's six offsets (typ, seed 7001) within 1 uV of trap at 0.2 ns, and the unmatched run
+at 0.1 ns gave the same offset, trim steps and code as at 0.2 ns.
 
 | Parameter | Run |
 |---|---|
@@ -95,15 +99,27 @@ model.trim.worst, on the schematic sense cells. Voltages at VOUT unless marked i
 | Output noise (estimate) | 0.71 mV | 0.67 mV | 0.83 mV |
 | Worst error, held / found here, held there / found there, held here | +9.1 / +11.6 / +14.3 mV | +8.5 / +27.4 / -22.4 mV | +11.3 / -15.9 / +17.2 mV |
 | Worst error after trim, 1000 samples | 14.3 mV | 27.4 mV | 17.2 mV |
-| CPU time of the runs | 366 s | 330 s | 331 s |
+| CPU time of the ngspice runs | 437 s | 447 s | 442 s |
 
 The supply figure is read on a 0.5 mV grid over 100 mV of supply, so "under 0.01 V/V" means that the three
 thresholds fell on one grid step. At slow_cold the code found cold is held at 85 C, where each code is worth
 1.14 mV instead of 0.79 mV, which is why that case leads there.
 
-At typ the same 1000 samples split by source as follows (worst of the three cases): 11.1 mV with neither
-noise nor divider error, 14.1 mV with the divider error and no noise, 14.3 mV with both. The divider alone
-spreads the output by 2.05 mV (one sigma).
+The same 1000 samples, split by source (worst of the three cases, same seeds):
+
+| Worst error after trim | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Trim, votes and drift, no noise and no divider error | 11.1 mV | 28.4 mV | 16.6 mV |
+| With the divider error | 14.1 mV | 27.4 mV | 17.2 mV |
+| With the divider error and the noise estimate | 14.3 mV | 27.4 mV | 17.2 mV |
+
+The divider alone spreads the output by 2.05 mV (one sigma) at every corner. Because each row is the worst of
+1000 draws, a row can fall when a part is added, as at slow_cold. The noise estimate moves the worst error by
+0.2 mV at most, so the decisions' errors matter little beside quantisation and drift.
+
+The runs took 4.0 to 4.1 minutes of wall time each with two ngspice processes at a time, on a machine that
+was running other simulations. Gear costs more than trap here: the same three corners took 330 to 366 s
+of CPU with trap, with the same figures.
 
 ### Limits of the model
 
@@ -111,5 +127,6 @@ spreads the output by 2.05 mV (one sigma).
 - The trim step is the unmatched block's for every sample; the mismatch of the MOS capacitors is left out.
 - The calibration's own shift is taken from the unmatched block and is known to within one step.
 - The sample offsets average 2.1 to 2.7 mV above the unmatched offset at every corner (1.3 to 1.8 sigma of
-  the mean of twelve, with the same two seeds at every corner). The projection draws around the unmatched offset, and the trim removes a common shift.
+  the mean of twelve, with the same two seeds at every corner). The projection draws around the unmatched
+  offset, and the trim removes a common shift.
 - Noise enters only the search's decisions. It does not move the mean output.

@@ -4,7 +4,9 @@ import re
 import subprocess
 from pathlib import Path
 
-from measure import rawfile
+from measure import rawfile, waveform
+
+from .pump import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = re.compile(r"\$PDK_ROOT|/ihp-sg13g2/")
@@ -16,6 +18,10 @@ ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulat
 
 class SpiceError(Exception):
     pass
+
+
+# Every way in which a run or its measurement can fail, for the bench's one handler.
+FAILURES = (SpiceError, rawfile.RawError, waveform.MeasureError, ModelError)
 
 
 def header_text(header):

@@ -30,8 +30,9 @@ vout_source vout_hold 0 pwl(@output@)
 
 .control
 set num_threads=1
-* Steps of at most 50 ps, as in the capacity bench of the core: longer ones jump over the phase drivers' edges.
-tran 0.2n @stop@ 0 0.05n
+* Gear integration with steps capped at 0.1 ns, as in the whole-circuit benches under load.
+option method=gear
+tran 0.2n @stop@ 0 0.1n
 let delivered = i(vout_source)
 let supply = -i(vsup)
 let vout = v(vout)

@@ -20,20 +20,27 @@ LEVEL_AFTER_EDGE = 32e-9    # supply and output levels step this long after the 
 OUTPUT_RAMP = 5e-9
 
 # PATTERN
-# Every level gets ten cycles: four pulses in a row (the last one steady), a skip, a lone pulse, and four
+# Every level gets nine cycles: four pulses in a row (the last one steady), a skip, a lone pulse, and three
 # skips, the first of which takes the lone pulse's late charge and the last of which takes the step to the
 # next level. The run starts with three skips at the centre level.
-PATTERN = "PPPPSPSSSS"
+PATTERN = "PPPPSPSSS"
 WARM_UP = 3
-BURST, LONE, REST, STEP = 3, 5, (7, 8), 9
-VOUT_LEVELS = (2.50, 2.42, 2.58)
+BURST, LONE, REST, STEP = 3, 5, (7,), 8
+VOUT_LEVELS = (2.50, 2.44, 2.56)
 VDD_STEP = 0.05
 
 
 def levels(vdd):
-    """(supply, output) of each segment: the centre, two outputs, then two supplies."""
-    return [(vdd, VOUT_LEVELS[0]), (vdd, VOUT_LEVELS[1]), (vdd, VOUT_LEVELS[2]),
-            (vdd - VDD_STEP, VOUT_LEVELS[0]), (vdd + VDD_STEP, VOUT_LEVELS[0])]
+    """(supply, output) of each segment: three outputs at each of three supplies, the centre first.
+
+    At slow_cold the charge per pulse bends sharply with VOUT at the lowest supply (1.0, 2.0 and 2.6 pC at
+    2.50, 2.46 and 2.42 V and 1.03 V), so every supply gets all three outputs.
+    """
+    found = []
+    rising = sorted(VOUT_LEVELS)
+    for supply, outputs in ((vdd, VOUT_LEVELS), (vdd - VDD_STEP, rising[::-1]), (vdd + VDD_STEP, rising)):
+        found += [(supply, output) for output in outputs]
+    return found
 
 
 def schedule(vdd):
@@ -210,8 +217,8 @@ def fit(plot, vdd, bottom_plate=0.0, top_v1=0.0, top_va=0.0):
     rest_slope, rest_offset = np.polyfit(points["vout"], points["rest"], 1)
     return pump.Pump(
         period=PERIOD, vdd=vdd, output_capacitance=c_out,
-        first=pump.fit_stage(points["vdd"], points["vout"], points["first"]),
-        burst=pump.fit_stage(points["vdd"], points["vout"], points["burst"]),
+        first=pump.grid_stage(points["vdd"], points["vout"], points["first"]),
+        burst=pump.grid_stage(points["vdd"], points["vout"], points["burst"]),
         landed=lone[0], landed_mean=lone[1], landed_mean_next=lone[2],
         rest_conductance=float(rest_slope), rest_current=float(rest_offset),
         skip_charge=points["skip"][0], overhead_first=points["over_first"][0], overhead_burst=points["over_burst"][0],

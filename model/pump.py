@@ -11,40 +11,67 @@ class ModelError(Exception):
     pass
 
 
+def _between(levels, value):
+    """Index of the interval of levels that holds value, the end intervals reaching out beyond them."""
+    index = 0
+    while index < len(levels) - 2 and value > levels[index + 1]:
+        index += 1
+    return index
+
+
+def _line(levels, values, value):
+    index = _between(levels, value)
+    low, high = levels[index], levels[index + 1]
+    return values[index] + (values[index + 1] - values[index]) * (value - low) / (high - low)
+
+
 @dataclasses.dataclass(frozen=True)
 class Stage:
-    """Charge per pulse q = c (v_open - vout), with v_open = offset + gain vdd: a switched-capacitor source."""
+    """Charge per pulse measured at a grid of supply and output levels.
 
-    capacitance: float  # c, so the output resistance is 1 / (c f)
-    offset: float
-    gain: float
+    Between the points, and beyond them, q is linear in VOUT at each supply level and then linear in VDD.
+    Locally q = c (v_open - VOUT), so the output resistance is 1 / (c f).
+    """
 
-    def open_voltage(self, vdd):
-        return self.offset + self.gain * vdd
+    supplies: tuple  # ascending
+    outputs: tuple   # ascending
+    charges: tuple   # charges[i][j] at supplies[i] and outputs[j]
+
+    def __post_init__(self):
+        supplies, outputs = np.asarray(self.supplies, float), np.asarray(self.outputs, float)
+        charges = np.asarray(self.charges, float)
+        if len(supplies) < 2 or len(outputs) < 2 or charges.shape != (len(supplies), len(outputs)):
+            raise ModelError(f"a stage needs two levels or more of each kind and a charge at every pair, "
+                             f"not {charges.shape} for {len(supplies)} by {len(outputs)}")
+        if not (np.all(np.isfinite(charges)) and np.all(np.diff(supplies) > 0) and np.all(np.diff(outputs) > 0)):
+            raise ModelError("the levels of a stage must rise and its charges be finite")
 
     def charge(self, vdd, vout):
-        return self.capacitance * (self.open_voltage(vdd) - vout)
+        rows = [_line(self.outputs, row, vout) for row in self.charges]
+        return _line(self.supplies, rows, vdd)
 
-    def output_resistance(self, period=PERIOD):
-        return period / self.capacitance
+    def capacitance(self, vdd, vout, step=0.01):
+        """c, the fall of the charge per pulse with VOUT."""
+        return (self.charge(vdd, vout - step) - self.charge(vdd, vout + step)) / (2 * step)
+
+    def open_voltage(self, vdd, vout):
+        """Where the local line q = c (v_open - VOUT) meets zero."""
+        return vout + self.charge(vdd, vout) / self.capacitance(vdd, vout)
+
+    def output_resistance(self, vdd, vout, period=PERIOD):
+        return period / self.capacitance(vdd, vout)
 
 
-def fit_stage(vdd, vout, charge):
-    """The Stage whose plane q = a + b vdd - c vout fits the points best (least squares)."""
-    vdd, vout, charge = (np.asarray(values, float) for values in (vdd, vout, charge))
-    if not (vdd.shape == vout.shape == charge.shape) or vdd.ndim != 1 or len(vdd) < 3:
-        raise ModelError("a stage needs three points or more, each with a supply, an output and a charge")
-    if not np.all(np.isfinite(np.concatenate([vdd, vout, charge]))):
-        raise ModelError("a point of the stage fit is not finite")
-    if np.ptp(vdd) <= 0 or np.ptp(vout) <= 0:
-        raise ModelError("the points must spread in both supply and output")
-    matrix = np.column_stack([np.ones_like(vdd), vdd, -vout])
-    (offset, slope, capacitance), _, rank, _ = np.linalg.lstsq(matrix, charge, rcond=None)
-    if rank < 3:
-        raise ModelError("the points do not span supply and output apart")
-    if not capacitance > 0:
-        raise ModelError(f"the charge per pulse rises with the output ({-capacitance:.3g} C/V)")
-    return Stage(capacitance, offset / capacitance, slope / capacitance)
+def grid_stage(vdd, vout, charge):
+    """The Stage of points that cover a grid of supply and output levels once each."""
+    if not (len(vdd) == len(vout) == len(charge)):
+        raise ModelError("every point needs a supply, an output and a charge")
+    supplies, outputs = sorted(set(vdd)), sorted(set(vout))
+    table = {(a, b): q for a, b, q in zip(vdd, vout, charge)}
+    if len(table) != len(vdd) or len(table) != len(supplies) * len(outputs):
+        raise ModelError(f"{len(vdd)} points do not cover {len(supplies)} supplies by {len(outputs)} outputs once")
+    charges = tuple(tuple(float(table[a, b]) for b in outputs) for a in supplies)
+    return Stage(tuple(float(a) for a in supplies), tuple(float(b) for b in outputs), charges)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -12,9 +12,7 @@ PICO = 1e-12
 
 
 def constant(charge):
-    """A stage whose charge per pulse stays within 1e-19 C of charge over the output's range."""
-    tiny = 1e-18
-    return Stage(tiny, charge / tiny + 2.5, 0.0)
+    return Stage((1.0, 1.4), (2.0, 3.0), ((charge, charge), (charge, charge)))
 
 
 def make_pump(charge=6 * PICO, c_out=200 * PICO, landed=(1.0, 1.0, 1.0), burst=None, gain_stage=None):
@@ -80,7 +78,7 @@ def test_a_second_pulse_in_a_burst_takes_the_burst_stage():
 
 def test_bursts_where_a_pulse_brings_less_than_a_cycle_of_load():
     # 2 pC a pulse at the threshold against 2.5 pC of load a cycle: VOUT settles below it in bursts.
-    stage = Stage(20 * PICO, 2.6, 0.0)
+    stage = Stage((1.0, 1.4), (2.4, 2.6), ((4 * PICO, 0.0), (4 * PICO, 0.0)))
     record = loop.simulate(make_pump(gain_stage=stage), THRESHOLD + 0.0056, 50e-6, cycles=2000)
     _, longest = loop.ripple(record)
     first, stop = loop.whole_cycles(record.pulses, 500)

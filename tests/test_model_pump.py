@@ -11,8 +11,16 @@ from model import compare_run, core_run, pump, spice
 PICO = 1e-12
 NS = 1e-9
 VDD = 1.2
-FIRST = pump.Stage(7.5 * PICO, 0.05, 2.7)
-BURST = pump.Stage(7.0 * PICO, 0.0, 2.75)
+
+
+def first_charge(vdd, vout):
+    return 7.5 * PICO * (0.05 + 2.7 * vdd - vout)
+
+
+def burst_charge(vdd, vout):
+    return 7.0 * PICO * (2.75 * vdd - vout)
+
+
 C_OUT = 230 * PICO
 DIVIDER = 2.5e6
 OVERHEAD = 4.5 * PICO
@@ -39,8 +47,7 @@ def core_record(land=(40 * NS, 60 * NS), drop_edge=None, vdd=VDD):
             cmpclk[(time >= compare) & (time < compare + 25 * NS)] = vdd
         inside = (time >= compare) & (time < compare + 50 * NS)
         if pumped:
-            stage = BURST if previous else FIRST
-            charge = stage.charge(level, output)
+            charge = (burst_charge if previous else first_charge)(level, output)
             landing = (time >= compare + land[0]) & (time < compare + land[1])
             delivered[landing] += charge / (land[1] - land[0])
             supply[inside] += (3 * charge + OVERHEAD) / (50 * NS)
@@ -61,10 +68,13 @@ def _pairs(text):
 def test_fit_recovers_a_known_core():
     fitted = core_run.fit(core_record(), VDD)
     assert fitted.output_capacitance == pytest.approx(C_OUT, rel=2e-3)
-    for stage, known in ((fitted.first, FIRST), (fitted.burst, BURST)):
-        assert stage.capacitance == pytest.approx(known.capacitance, rel=5e-3)
-        assert stage.open_voltage(VDD) == pytest.approx(known.open_voltage(VDD), abs=2e-3)
-        assert stage.gain == pytest.approx(known.gain, rel=1e-2)
+    for stage, known, capacitance, open_voltage in ((fitted.first, first_charge, 7.5 * PICO, 3.29),
+                                                    (fitted.burst, burst_charge, 7.0 * PICO, 3.3)):
+        for vdd, vout in core_run.levels(VDD):
+            assert stage.charge(vdd, vout) == pytest.approx(known(vdd, vout), abs=0.01 * PICO)
+        assert stage.charge(1.23, 2.47) == pytest.approx(known(1.23, 2.47), abs=0.01 * PICO)
+        assert stage.capacitance(VDD, 2.5) == pytest.approx(capacitance, rel=5e-3)
+        assert stage.open_voltage(VDD, 2.5) == pytest.approx(open_voltage, abs=2e-3)
     assert fitted.landed == pytest.approx(0.5, abs=5e-3)
     assert fitted.landed_mean == pytest.approx(0.05, abs=5e-3)
     assert fitted.landed_mean_next == pytest.approx(0.95, abs=5e-3)
@@ -94,7 +104,7 @@ def test_a_missing_vector_raises():
 
 def test_pattern_and_levels():
     cycles = core_run.schedule(VDD)
-    assert len(cycles) == core_run.WARM_UP + 5 * len(core_run.PATTERN) + 1
+    assert len(cycles) == core_run.WARM_UP + 9 * len(core_run.PATTERN) + 1
     assert {level for level, _, _ in cycles} == {VDD - 0.05, VDD, VDD + 0.05}
     for text in core_run.fills(VDD).values():
         words = text.split()
@@ -105,22 +115,32 @@ def test_pattern_and_levels():
 
 # STAGE AND PUMP
 
-def test_stage_fit_is_exact_on_a_plane():
-    vdd = [1.2, 1.2, 1.2, 1.15, 1.25]
-    vout = [2.5, 2.42, 2.58, 2.5, 2.5]
-    fitted = pump.fit_stage(vdd, vout, [FIRST.charge(a, b) for a, b in zip(vdd, vout)])
-    assert fitted.capacitance == pytest.approx(FIRST.capacitance, rel=1e-9)
-    assert fitted.open_voltage(1.3) == pytest.approx(FIRST.open_voltage(1.3), rel=1e-9)
-    assert fitted.output_resistance() == pytest.approx(50 * NS / (7.5 * PICO), rel=1e-9)
+def test_grid_stage_on_a_broken_line():
+    # 1.0, 2.0 and 2.6 pC at 2.50, 2.46 and 2.42 V at 1.03 V; twice those at 1.13 V.
+    vdd = [1.03, 1.03, 1.03, 1.13, 1.13, 1.13]
+    vout = [2.50, 2.46, 2.42, 2.42, 2.46, 2.50]
+    charge = [1.0, 2.0, 2.6, 5.2, 4.0, 2.0]
+    stage = pump.grid_stage(vdd, vout, [value * PICO for value in charge])
+    assert stage.charge(1.03, 2.48) == pytest.approx(1.5 * PICO)
+    assert stage.charge(1.03, 2.44) == pytest.approx(2.3 * PICO)
+    assert stage.charge(1.08, 2.48) == pytest.approx(2.25 * PICO)
+    # Beyond the grid the end intervals carry on.
+    assert stage.charge(1.03, 2.52) == pytest.approx(0.5 * PICO)
+    assert stage.charge(1.18, 2.50) == pytest.approx(3.0 * PICO)
+    assert stage.capacitance(1.03, 2.48, step=0.01) == pytest.approx(25 * PICO)
+    assert stage.open_voltage(1.03, 2.50) == pytest.approx(2.54)
+    assert stage.output_resistance(1.03, 2.48) == pytest.approx(50 * NS / (25 * PICO))
 
 
-def test_stage_fit_without_spread_or_with_rising_charge_raises():
+def test_grid_stage_with_a_gap_or_a_garbled_point_raises():
     with pytest.raises(pump.ModelError):
-        pump.fit_stage([1.2, 1.2, 1.2], [2.4, 2.5, 2.6], [1e-12, 2e-12, 3e-12])
+        pump.grid_stage([1.2, 1.2, 1.25], [2.4, 2.5, 2.5], [1e-12, 2e-12, 3e-12])
     with pytest.raises(pump.ModelError):
-        pump.fit_stage([1.2, 1.2, 1.25], [2.4, 2.5, 2.5], [1e-12, 2e-12, 3e-12])
+        pump.grid_stage([1.2, 1.2, 1.25, 1.25, 1.25], [2.4, 2.5, 2.4, 2.5, 2.5], [1e-12] * 5)
     with pytest.raises(pump.ModelError):
-        pump.fit_stage([1.2, np.nan, 1.25], [2.4, 2.5, 2.5], [1e-12, 2e-12, 3e-12])
+        pump.grid_stage([1.2, 1.2, 1.25, 1.25], [2.4, 2.5, 2.4, 2.5], [1e-12, np.nan, 1e-12, 1e-12])
+    with pytest.raises(pump.ModelError):
+        pump.grid_stage([1.2, 1.2], [2.4, 2.5], [1e-12, 1e-12])
 
 
 def test_parasitic_charge_counts_va_twice():

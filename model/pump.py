@@ -77,7 +77,7 @@ def grid_stage(vdd, vout, charge):
 @dataclasses.dataclass(frozen=True)
 class Pump:
     period: float
-    vdd: float                  # supply at the centre of the fit
+    vdd: float                  # supply at the centre of the grid
     output_capacitance: float   # CB and everything else on VOUT
     first: Stage                # a pulse after a skipped cycle
     burst: Stage                # a pulse right after another

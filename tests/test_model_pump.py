@@ -270,7 +270,8 @@ def test_decisions_follow_vout_at_the_comparisons():
 
 
 def test_charge_driven_back_into_the_pump_counts_as_none():
-    stage = pump.grid_stage([1.03, 1.03, 1.13, 1.13], [2.44, 2.56], [2.6 * PICO, -2.0 * PICO, 4.5 * PICO, 3.5 * PICO])
+    stage = pump.grid_stage([1.03, 1.03, 1.13, 1.13], [2.44, 2.56, 2.44, 2.56],
+                            [2.6 * PICO, -2.0 * PICO, 4.5 * PICO, 3.5 * PICO])
     fitted = core_run.fit(core_record(), VDD)
     clipped = pump.Pump(**{**fitted.__dict__, "first": stage, "burst": stage})
     assert stage.charge(1.03, 2.56) == pytest.approx(-2.0 * PICO)

@@ -129,6 +129,13 @@ every corner, because the sense half's threshold was not run here.
 | slow_cold | 2.4972 V | 2.4998 V | 2.6 mV | 3 / 3 | 7.0 min |
 | fast_hot | 2.5046 V | 2.5135 V | 8.9 mV | 1 / 1 | 6.1 min |
 
+One command bench that calls model.core_run.measure, model.compare_run.transistor_mean, model.loop.mean_output
+and model.supply.worst_shift in turn, as the model bench will, gave the same agreement (7.58, 2.62 and
+8.91 mV) and took 12.1, 11.9 and 10.9 CPU minutes at typ, slow_cold and fast_hot
+(`signoff sim signoff/wip_pump.toml model --corner CORNER`, scratch configuration, extracted core). These
+ran beside other simulations on a loaded machine, which stretches CPU time, and alone the two runs take
+about 9.5 minutes.
+
 The comparison run also gives the threshold at which the loop itself decides: the highest VOUT at a
 comparison that asked for a pulse and the lowest that asked for none. At typ these lie within 0.02 mV of
 each other at 2.4980 V, 7.6 mV below the trim bench's threshold, and within 0.1 and 1.3 mV at slow_cold and

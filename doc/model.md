@@ -3,9 +3,9 @@
 The model predicts the mean output of the regulated pump from a handful of block figures, so that long supply
 records and many offset samples can be run without a transistor simulation. Its pump and loop half lives in
 model/pump.py, model/loop.py and model/supply.py. Every parameter comes from one run of the drawn core at the
-corner (model/core_run.py), and a whole-circuit run at the same corner checks the model's mean output at
-40 uA (model/compare_run.py). Both runs are decks that the model bench builds from $SIGNOFF_HEADER and the
-cells netlist, which holds the extracted pump_core.
+corner (model/core_run.py), and a whole-circuit run at the same corner checks the model's mean output at 40 uA
+(model/compare_run.py). Both runs are decks that the model bench builds from $SIGNOFF_HEADER and the cells
+netlist, which holds the extracted pump_core.
 
 ## Pump
 
@@ -13,88 +13,101 @@ Seen from VOUT, the pump is a switched-capacitor source. Near any point one puls
 
     q = c (v_open - VOUT)
 
-so the output resistance is 1 / (c f) at f = 20 MHz. Both c and v_open move with VDD, and at slow_cold they
-move a great deal. At 1.03 V the steady charge of a burst into 2.50, 2.46 and 2.42 V is 1.0, 2.0 and 2.6 pC
-(a core run at slow_cold with those three levels at 1.03 V, trapezoidal integration), so c is about 25 pF
-just below 2.50 V, against 7 pF at 1.08 V. A single plane in VDD and VOUT cannot follow that bend, so
-the model keeps the measured charge at three supplies (the corner's VDD and 50 mV either side) and three
-outputs (2.44, 2.50 and 2.56 V), and takes q as linear in VOUT between and beyond the outputs at each supply,
-then linear in VDD. A pulse after a skipped cycle finds V1 and VA fully recovered, and one right after
-another does not, so there is one grid for each, picked by the previous decision. The supply charge of a
-pumped cycle is 3 q plus an overhead, and a skipped cycle draws a fixed charge of its own.
+so the output resistance is 1 / (c f) at f = 20 MHz. Both c and v_open move with VDD, and at slow_cold they move
+a great deal. At 1.03 V the steady charge of a burst into 2.50, 2.46 and 2.42 V is 1.0, 2.0 and 2.6 pC (a core
+run at slow_cold with those three levels at 1.03 V, trapezoidal integration), so c is about 25 pF just below 2.50
+V, against 7 pF at 1.08 V. A single plane in VDD and VOUT cannot follow that bend, so the model keeps the
+measured charge at three supplies (the corner's VDD and 50 mV either side) and three outputs (2.44, 2.50 and 2.56
+V), and takes q as linear in VOUT between and beyond the outputs at each supply, then linear in VDD. A pulse
+after a skipped cycle finds V1 and VA fully recovered, and one right after another does not, so there is one grid
+for each, picked by the previous decision. The supply charge of a pumped cycle is 3 q plus an overhead, and a
+skipped cycle draws a fixed charge of its own.
 
-The overhead holds the flying capacitors' parasitics. The drivers lift the bottom plates of C1 and CA (PH1,
-PH2) by VDD every pulse, V1 refills its own parasitic from VDD, and VA fills its parasitic from V1, which costs
-twice its charge at VDD:
+The overhead holds the flying capacitors' parasitics. The drivers lift the bottom plates of C1 and CA (PH1, PH2)
+by VDD every pulse, V1 refills its own parasitic from VDD, and VA fills its parasitic from V1, which costs twice
+its charge at VDD:
 
     q_parasitic = (C_PH1 + C_PH2 + C_V1 + 2 C_VA) VDD
 
-The capacitances are the extracted core's wiring and plate capacitances to the rails (Magic, capacitance
-only). Junction capacitance of the switches is not in them, so the rest of the overhead is the switches'
-gate and junction charge, VC1, VC2 and the clock logic.
+The capacitances are the extracted core's wiring and plate capacitances to the rails (Magic, capacitance only).
+Junction capacitance of the switches is not in them, so the rest of the overhead is the switches' gate and
+junction charge, VC1, VC2 and the clock logic.
 
 Between pulses VOUT feeds the divider and the core's own leakage, a draw g VOUT + i0 that comes on top of the
 load.
 
 ## Loop
 
-The comparator decides on the rising edge of CMPCLK. The pulse gate passes that decision to the cycle that
-starts about 5 ns later, and the charge of that pulse reaches VOUT when PH2 rises, late in the same cycle.
-The model steps from one comparison to the next:
+The comparator decides on the rising edge of CMPCLK. The pulse gate passes that decision to the cycle that starts
+about 5 ns later, and the charge of that pulse reaches VOUT when PH2 rises, late in the same cycle. The model
+steps from one comparison to the next:
 
     pump_k   = VOUT_k < V_th
     VOUT_k+1 = VOUT_k + (s q_k + (1 - s) q_k-1 - I T) / C_out
     mean_k   = VOUT_k + (m q_k + (n - s) q_k-1 - I T / 2) / C_out
 
-Here s is the share of a pulse's charge at VOUT by the next comparison, m and n are the mean landed shares
-over the pulse's own cycle and over the one after, I is the load plus the draw at rest, and T is 50 ns. A
-pulse that brings less than I T cannot hold VOUT alone, so the loop runs bursts until the output has fallen
-far enough for q to catch up. The mean output is the mean of mean_k over whole limit cycles (from one burst
-start to a later one) after 500 cycles of warm-up, out of 3000.
+Here s is the share of a pulse's charge at VOUT by the next comparison, m and n are the mean landed shares over
+the pulse's own cycle and over the one after, I is the load plus the draw at rest, and T is 50 ns. A pulse that
+brings less than I T cannot hold VOUT alone, so the loop runs bursts until the output has fallen far enough for q
+to catch up. The mean output is the mean of mean_k over whole limit cycles (from one burst start to a later one)
+after 500 cycles of warm-up, out of 3000.
 
 C_out is CB with everything else on VOUT: CA through MD at rest, the divider's compensation capacitors and the
-wiring. It is measured in the core run from the charge that the held source gives VOUT when its level steps
-with the pump at rest, so no figure of the comparison run enters the model.
+wiring. It is measured in the core run from the charge that the held source gives VOUT when its level steps with
+the pump at rest, so no figure of the comparison run enters the model.
 
 ## Core run
 
-benches/model_core.sp holds the extracted core, the clock generator with its phase drivers, and the sense
-divider with its wiring capacitance on VOUT. A source holds VOUT through 20 ohm. model/core_run.py writes the
-PWL lists of supply, clock, READY, PUMP and output level, one 4.3 us transient in all. It holds the corner's
-VDD with VOUT at 2.50, 2.44 and 2.56 V, then VDD 50 mV lower with VOUT at 2.56, 2.50 and 2.44 V, then VDD
-50 mV higher with VOUT at 2.44, 2.50 and 2.56 V.
+benches/model_core.sp holds the extracted core, the clock generator with its phase drivers, and the sense divider
+with its wiring capacitance on VOUT. A source holds VOUT through 20 ohm. model/core_run.py writes the PWL lists
+of supply, clock, READY, PUMP and output level, one 4.3 us transient in all. It holds the corner's VDD with VOUT
+at 2.50, 2.44 and 2.56 V, then VDD 50 mV lower with VOUT at 2.56, 2.50 and 2.44 V, then VDD 50 mV higher with
+VOUT at 2.44, 2.50 and 2.56 V.
 
-Every segment runs the pattern P P P P S P S S S (P a pulse, S a skip) after three skips of warm-up. The
-windows run from one CMPCLK edge to the next, and the charge that reached VOUT in a window is the source's
-charge plus C_out times VOUT's change. The fourth pulse of the burst gives the in-burst charge and overhead,
-the lone pulse (its window and the next) the charge after a skip and the landing shares, and the window after
-that the draw and supply charge at rest. The steps between output levels at one supply give C_out, and the
-draw at rest is fitted as a line in VOUT over all nine segments.
+Every segment runs the pattern P P P P S P S S S (P a pulse, S a skip) after three skips of warm-up. The windows
+run from one CMPCLK edge to the next, and the charge that reached VOUT in a window is the source's charge plus
+C_out times VOUT's change. The fourth pulse of the burst gives the in-burst charge and overhead, the lone pulse
+(its window and the next) the charge after a skip and the landing shares, and the window after that the draw and
+supply charge at rest. The steps between output levels at one supply give C_out, and the draw at rest is fitted
+as a line in VOUT over all nine segments.
 
 Each level settles within the pulses at its start, because the held source and CB settle in 4.6 ns.
 
 ## Comparison run
 
-benches/model_compare.sp is the whole circuit of the regulate bench, with the regulate bench's supply,
-clock, reference and mirrored sink. EN rises at 100 ns, and the sink's bias comes on at 1.6 us, after READY
-(1.49 us at typ), so that the record starts near regulation without the calibration's droop. The mean is
-taken over whole limit cycles from 2.2 us to the end at 5.5 us, by the regulate bench's own measurement
-(about twenty limit cycles at 40 uA).
+benches/model_compare.sp is the whole circuit of the regulate bench, with the regulate bench's supply, clock,
+reference and mirrored sink. EN rises at 100 ns, and the sink's bias comes on at 1.6 us, after READY (1.49 us at
+typ), so that the record starts near regulation without the calibration's droop. The mean is taken over whole
+limit cycles from 2.2 us to the end at 5.5 us, by the regulate bench's own measurement (about twenty limit cycles
+at 40 uA).
 
 ## Supply records
 
-model/supply.py runs the loop under square and sine waves of 100 mV peak to peak at 10, 30, 100 and 300 kHz
-and 1, 3 and 10 MHz, and under two random records (levels drawn evenly across 100 mV, each held for a
-geometric number of cycles with a mean of four, seeds 20 and 21). Each wave runs for whole periods and at
-least 4000 cycles after the warm-up. The supply moves the charge per pulse along the grid, and moves the threshold
-by the sense half's dVth/dVDD. The shift of a record is its mean output less the mean on a clean supply, and
-the worst shift is the largest in magnitude.
+model/supply.py runs the loop under square and sine waves of 100 mV peak to peak at 10, 30, 100 and 300 kHz and
+1, 3 and 10 MHz, and under two random records (levels drawn evenly across 100 mV, each held for a geometric
+number of cycles with a mean of four, seeds 20 and 21). Each wave runs for whole periods and at least 4000 cycles
+after the warm-up. The supply moves the charge per pulse along the grid, and moves the threshold by the sense
+half's dVth/dVDD. The shift of a record is its mean output less the mean on a clean supply, and the worst shift
+is the largest in magnitude.
+
+## Calls
+
+| Call | Returns |
+|---|---|
+| model.core_run.measure(header, netlist, folder, vdd) | the Pump at the corner, from the core run |
+| model.compare_run.transistor_mean(header, netlist, folder, iload) | the whole circuit's mean VOUT in volts |
+| model.loop.mean_output(pump, threshold_v, iload) | the model's mean VOUT in volts |
+| model.loop.simulate(pump, threshold_v, iload, vdd_wave, cycles, vout_start, threshold_per_vdd) | VOUT at each comparison, cycle means, pulses, supply and threshold |
+| model.supply.worst_shift(pump, threshold_v, threshold_per_vdd, iload) | the largest mean shift in magnitude (volts) and its record's name |
+
+The header may be given as text or as the path of the header file. Every failure of a run or of its
+measurement raises one of model.spice.FAILURES, and never yields a figure.
 
 ## Results
 
 Parameters from `signoff sim signoff/wip_pump.toml core --corner CORNER`, a scratch configuration (not kept)
-whose command bench runs model.core_run.measure on the extracted core. Charges are into 2.50 V at the
-corner's VDD.
+whose command bench runs model.core_run.measure on the extracted core. Charges are into 2.50 V at the corner's
+VDD.
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -112,16 +125,16 @@ corner's VDD.
 
 The supply charge of a pulse is three times its charge plus the same overhead, whether it follows a skip or
 another pulse, to within 0.01 pC at every corner, as a tripler's should be. The negative charge at slow_cold,
-1.03 V and 2.56 V is real: VOUT then drives charge back into the pump, and the model clips the charge per
-pulse at zero. The run integrates with Gear and steps of at most 0.1 ns, as the whole-circuit benches do.
-Against trapezoidal integration with 50 ps steps the charges at typ moved by less than 0.04 %, and the run
-took 40 % less CPU time.
+1.03 V and 2.56 V is real: VOUT then drives charge back into the pump, and the model clips the charge per pulse
+at zero. The run integrates with Gear and steps of at most 0.1 ns, as the whole-circuit benches do. Against
+trapezoidal integration with 50 ps steps the charges at typ moved by less than 0.04 %, and the run took 40 % less
+CPU time.
 
 ## Agreement
 
-The transistor means come from `signoff sim signoff/wip_pump.toml compare --corner CORNER` (model.compare_run
-on the extracted core, 40 uA). The model means take the trim bench's unmatched threshold at typ, 2.5056 V, at
-every corner, because the sense half's threshold was not run here.
+The transistor means come from `signoff sim signoff/wip_pump.toml compare --corner CORNER` (model.compare_run on
+the extracted core, 40 uA). The model means take the trim bench's unmatched threshold at typ, 2.5056 V, at every
+corner, because the sense half's threshold was not run here.
 
 | Corner | Transistor mean | Model mean | Agreement (at most 20 mV) | Longest burst, transistor / model | CPU time of the run |
 |---|---|---|---|---|---|
@@ -130,33 +143,31 @@ every corner, because the sense half's threshold was not run here.
 | fast_hot | 2.5046 V | 2.5135 V | 8.9 mV | 1 / 1 | 6.1 min |
 
 One command bench that calls model.core_run.measure, model.compare_run.transistor_mean, model.loop.mean_output
-and model.supply.worst_shift in turn, as the model bench will, gave the same agreement (7.58, 2.62 and
-8.91 mV) and took 12.1, 11.9 and 10.9 CPU minutes at typ, slow_cold and fast_hot
-(`signoff sim signoff/wip_pump.toml model --corner CORNER`, scratch configuration, extracted core). These
-ran beside other simulations on a loaded machine, which stretches CPU time, and alone the two runs take
-about 9.5 minutes.
+and model.supply.worst_shift in turn, as the model bench will, gave the same agreement (7.58, 2.62 and 8.91 mV)
+and took 12.1, 11.9 and 10.9 CPU minutes at typ, slow_cold and fast_hot (`signoff sim signoff/wip_pump.toml model
+--corner CORNER`, scratch configuration, extracted core). These ran beside other simulations on a loaded machine,
+which stretches CPU time. Run one at a time, the two runs took 9.3 to 10.3 minutes (the tables above).
 
-The comparison run also gives the threshold at which the loop itself decides: the highest VOUT at a
-comparison that asked for a pulse and the lowest that asked for none. At typ these lie within 0.02 mV of
-each other at 2.4980 V, 7.6 mV below the trim bench's threshold, and within 0.1 and 1.3 mV at slow_cold and
-fast_hot. The split below is from the same runs, with the model stepped as before. We split the disagreement by feeding the
-model, one at a time, the loop's own threshold, the transistor run's droop per skipped cycle and its step
-after a lone pulse:
+The comparison run also gives the threshold at which the loop itself decides: the highest VOUT at a comparison
+that asked for a pulse and the lowest that asked for none. At typ these lie within 0.02 mV of each other at
+2.4980 V, 7.6 mV below the trim bench's threshold, and within 0.1 and 1.3 mV at slow_cold and fast_hot. We split
+the disagreement by feeding the model, one at a time, the loop's own threshold, the transistor run's droop per
+skipped cycle and its rise over the first pulse of a burst:
 
-| Corner | Loop's threshold | Threshold | Droop | Step | Rest |
+| Corner | Loop's threshold | Threshold | Droop | Step | Remainder |
 |---|---|---|---|---|---|
 | typ | 2.4980 V | -7.58 mV | -0.03 mV | +0.10 mV | -0.07 mV |
 | slow_cold | 2.5031 V | -2.36 mV | 0.00 mV | +0.05 mV | -0.32 mV |
 | fast_hot | 2.4966 V | -8.88 mV | -0.16 mV | +0.35 mV | -0.22 mV |
 
-The droop per skipped cycle and the rise over the first pulse of a burst agree within 1.1 % at every corner
-(typ: 9.07 against 8.98 mV and 16.89 against 16.86 mV; slow_cold: 4.58 against 4.56 mV rise; fast_hot:
-8.35 against 8.30 mV and 27.93 against 27.88 mV). At slow_cold the loop never skips twice in a row, so its
-droop column compares the model with itself.
+The droop per skipped cycle and the rise over the first pulse of a burst agree within 1.1 % at every corner (typ:
+9.07 against 8.98 mV and 16.89 against 16.86 mV; slow_cold: 4.58 against 4.56 mV rise; fast_hot: 8.35 against
+8.30 mV and 27.93 against 27.88 mV). At slow_cold the loop never skips twice in a row, so its droop column
+compares the model with itself.
 
-The threshold carries nearly all of the error at every corner. The trim bench reads the threshold with VOUT ramped slowly
-through it, while in the loop VOUT falls about 9 mV a cycle and jumps after each pulse. The model agrees
-with the whole circuit once it is given the threshold that the comparator shows in the loop, so the sense
+The threshold carries nearly all of the error at every corner. The trim bench reads the threshold with VOUT
+ramped slowly through it, while in the loop VOUT falls about 9 mV a cycle and jumps after each pulse. The model
+agrees with the whole circuit once it is given the threshold that the comparator shows in the loop, so the sense
 half's threshold must be read in the same conditions for the model rows to hold their margin.
 
 ## Supply projection
@@ -184,21 +195,21 @@ dVth/dVDD set to zero, because the sense half's figure was not run here.
 | random seed 21 | +0.31 mV | -2.76 mV | +0.21 mV |
 | Worst (at most 15 mV) | 0.34 mV | 24.4 mV | 1.95 mV |
 
-With dVth/dVDD at +0.1 or -0.1 the worst shifts are 1.9 and 1.0 mV at typ, 20.1 and 24.3 mV at slow_cold, and
-2.2 and 1.6 mV at fast_hot.
+With dVth/dVDD at +0.1 or -0.1 the worst shifts are 1.9 and 1.0 mV at typ, 20.1 and 24.3 mV at slow_cold, and 2.2
+and 1.6 mV at fast_hot.
 
-At typ and fast_hot the pump has charge to spare at either supply level, and the loop only changes its duty.
-At slow_cold the charge per pulse into 2.50 V falls from 3.06 pC at 1.08 V to 1.11 pC at 1.03 V, while
-40 uA and the divider take 2.04 pC a cycle. Below about 1.06 V the pump runs every cycle and VOUT falls until
-the charge per pulse meets the load. A supply that stays low for longer than a few microseconds therefore
-pulls the mean down, and the records below 1 MHz miss 15 mV at slow_cold. The row
-model_supply_projection is not met there.
+At typ and fast_hot the pump has charge to spare at either supply level, and the loop only changes its duty. At
+slow_cold the charge per pulse into 2.50 V falls from 3.06 pC at 1.08 V to 1.11 pC at 1.03 V, while 40 uA and the
+divider take 2.04 pC a cycle. Below about 1.06 V the pump runs every cycle and VOUT falls until the charge per
+pulse meets the load. A supply that stays low for longer than a few microseconds therefore pulls the mean down,
+and the square waves at 300 kHz and below miss 15 mV at slow_cold. The row model_supply_projection is not met
+there.
 
 We checked the model at that point against the whole circuit. With VDD held at 1.03 V at slow_cold and the
 comparison run's 40 uA (scratch command bench on model.compare_run's deck, extracted core), VOUT settled at
-2.4576 V with a pulse in every cycle, a mean of 2.4594 V from 2.2 to 5.5 us. The model gives 2.4521 V in
-steady state and 2.4539 V over the same cycles from the same start. The single plane in VDD and VOUT that
-the model first used gave 2.39 V, which is why the charge is now held on a grid.
+2.4576 V with a pulse in every cycle, a mean of 2.4594 V from 2.2 to 5.5 us. The model gives 2.4521 V in steady
+state and 2.4539 V over the same cycles from the same start. The single plane in VDD and VOUT that the model
+first used gave 2.39 V, which is why the charge is now held on a grid.
 
 ## Sense, trim and noise
 

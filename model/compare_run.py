@@ -32,9 +32,9 @@ def supply_of(header):
     return float(found[0])
 
 
-def fills(iload):
+def fills(iload, vstart=VSTART):
     return {"iload": f"{iload:.6g}", "load_at": f"{LOAD_AT:.6g}", "load_on": f"{LOAD_AT + LOAD_RISE:.6g}",
-            "vstart": f"{VSTART:.6g}", "stop": f"{STOP:.6g}"}
+            "vstart": f"{vstart:.6g}", "stop": f"{STOP:.6g}"}
 
 
 def ready_time(plot, vdd):
@@ -66,11 +66,13 @@ def decisions(plot, vdd, start=LOAD_AT + WARM_UP):
     return vout, asked
 
 
-def transistor_mean(header, netlist, folder, iload):
+def transistor_mean(header, netlist, folder, iload, vstart=VSTART):
     """Mean VOUT of the whole circuit at iload, over whole limit cycles after its warm-up."""
     if not 0 <= iload <= 100e-6:
         raise spice.SpiceError(f"a load of {iload} A is outside the bench's range")
+    if not 1.5 <= vstart <= 3.0:
+        raise spice.SpiceError(f"a start at {vstart} V is not near regulation")
     vdd = supply_of(header)
-    text = spice.deck(TEMPLATE, header, netlist, fills(iload))
+    text = spice.deck(TEMPLATE, header, netlist, fills(iload, vstart))
     plot = spice.run(Path(folder) / "model_compare", text, RAW)
     return mean_vout(plot, vdd)

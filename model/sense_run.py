@@ -4,6 +4,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
+import re
+
 import numpy as np
 
 from measure import drift, waveform
@@ -19,10 +21,21 @@ MISMATCH_STEPS = 28
 MISMATCH_SPAN = 0.063          # VOUT either side of the unmatched code-0 threshold, 4.5 mV a comparison
 
 # UNMATCHED RUNS
+# Ramps are placed about VREF over the divider's ratio from an operating point, so that a divider off by a
+# unit is still measured rather than missed by the ramp.
 NOMINAL_STEPS = 32
-ZERO_LEVELS = (2.44, 2.56)
-UP_LEVELS = (2.54, 2.72)       # code +31, for trim steps of 0.5 to 2 mV
-DOWN_LEVELS = (2.28, 2.46)     # code -31
+ZERO_LEVELS = (-0.06, 0.06)
+UP_LEVELS = (0.04, 0.22)       # code +31, for trim steps of 0.5 to 2 mV
+DOWN_LEVELS = (-0.22, -0.04)   # code -31
+RATIO_VOUT = 2.5
+RATIO_DECK = """vout_source vout 0 {vout}
+xdivider vout tap 0 sense_divider
+.control
+set num_threads=1
+op
+print v(tap)
+.endc
+"""
 CAL_CODES = tuple(range(-12, 13))
 HELD_SPAN = 0.008              # either side of the predicted threshold, 0.5 mV a comparison
 SUPPLY_STEP = 0.05
@@ -48,11 +61,39 @@ def cal_code(decisions, codes=CAL_CODES):
     return codes[first]
 
 
+def tap_level(log):
+    """v(tap) from the divider's operating point in an ngspice log."""
+    found = re.findall(r"(?m)^v\(tap\)\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise waveform.MeasureError(f"the divider's log prints v(tap) {len(found)} times, not once")
+    try:
+        level = float(found[0])
+    except ValueError:
+        raise waveform.MeasureError(f"v(tap) = {found[0]!r} is not a number") from None
+    if not 0 < level < RATIO_VOUT:
+        raise waveform.MeasureError(f"v(tap) = {level:g} V lies outside 0 to {RATIO_VOUT:g} V")
+    return level
+
+
+def divider_centre(header, netlist, folder, temp, vdd):
+    """VOUT at which TAP equals VREF, from the unmatched divider's operating point."""
+    text = (f"* divider ratio\n{sense_decks.at_condition(header, temp, vdd)}.include \"{netlist}\"\n"
+            f"{RATIO_DECK.format(vout=RATIO_VOUT)}.end\n")
+    log, _ = sense_decks.run(Path(folder), text)
+    return REFERENCE * RATIO_VOUT / tap_level(log)
+
+
+def around(centre, offsets):
+    return tuple(round(centre + offset, 6) for offset in offsets)
+
+
 def nominal(header, netlist, folder, temp, vdd):
     """The unmatched block at one condition: code-0 threshold and ratio, trim steps, and the code found."""
-    copies = [sense_decks.Copy("zero", vdd, 0, ZERO_LEVELS), sense_decks.Copy("up", vdd, 31, UP_LEVELS),
-              sense_decks.Copy("down", vdd, -31, DOWN_LEVELS),
-              sense_decks.Copy("cal", vdd, CAL_CODES[:1] + CAL_CODES, ZERO_LEVELS, cal=True)]
+    centre = divider_centre(header, netlist, Path(folder) / "ratio", temp, vdd)
+    zero = around(centre, ZERO_LEVELS)
+    copies = [sense_decks.Copy("zero", vdd, 0, zero), sense_decks.Copy("up", vdd, 31, around(centre, UP_LEVELS)),
+              sense_decks.Copy("down", vdd, -31, around(centre, DOWN_LEVELS)),
+              sense_decks.Copy("cal", vdd, CAL_CODES[:1] + CAL_CODES, zero, cal=True)]
     text = sense_decks.sense_deck(sense_decks.at_condition(header, temp, vdd), netlist, copies,
                                   sense_decks.Ramp(NOMINAL_STEPS))
     _, plot = sense_decks.run(folder, text, "model_sense.raw")

@@ -274,3 +274,43 @@ specification and the changed plan, worked cases by hand and ran nothing. Its fi
      - Recorded: a 3.3 V option must take its flying capacitance out of CB.
      - The kit's DRC on the drawn core (`signoff run signoff/pump_core.toml`).
 
+
+Findings of the model
+---------------------
+
+Building the Python model turned up three faults in the plan and in its verification. No review was held
+for them. They are listed here with their tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The sense budget of the block plan takes the trim residual as half a step. trim_sar keeps a
+       bit while the majority has not turned, so a block that pumps at its final code is left up to
+       one whole step off, with the offset's own sign.
+     - low
+     - None in the logic: one step is 2.5 to 4.1 mV at VOUT. The model's search repeats trim_sar's
+       rule, so the projection carries the whole step.
+     - tests/test_model_trim.py; row model_trim_projection at every corner.
+   * - 2
+     - The comparator's threshold in the loop lies 2.4 to 8.9 mV below the threshold read on a ramp
+       (typ 7.6 mV), and the model does not yet explain the gap. It takes up most of the agreement's
+       margin at fast_hot (15.1 mV against 20).
+     - medium
+     - Open. The model uses the ramp's threshold, so its projections of the mean output err high by
+       about the gap.
+     - Row model_agreement at every corner (model bench).
+   * - 3
+     - The pump-core bench reads MA's backflow only at the corner's supply. At slow_cold and 1.03 V,
+       the low half of a 100 mV supply wave, G2 rises late and MA returns 1.39 pC a pulse to V1, and
+       the core's charge into 2.50 V falls from 3.06 to 1.11 pC.
+     - high
+     - Open: a 12 x 12 um cb2 in VC2 restores 2.14 pC on a scratch copy of the extracted netlist and
+       is not drawn yet (failure note on the supply projection at slow_cold).
+     - Row model_supply_projection at every corner (model bench); pending at slow_cold.

@@ -51,7 +51,15 @@ SIGNOFF OPEN and `signoff run signoff/pump_core.toml` SIGNOFF PASS. signoff/pend
 | Clock generator: gate margin, next-cycle check | at least 1 ns, 1 | 1.59 ns, 1 | 1.36 ns, 1 | 2.29 ns, 1 | met |
 | Sense: trim step up and down, VDD current | 0.6 to 1.5 mV, at most 4 uA | 1.03 / 1.09 mV, 1.4 uA | 0.77 / 0.84 mV, 1.2 uA | 1.29 / 1.22 mV, 1.6 uA | met |
 | Logic bench, reset test, flow slack and routing | 0 failures, at least 32 cases, 0 unknown, slack at least 0 ns, 0 violations | 0 failures, 44 cases and 0 unknown in each view (RTL, gates); setup 23.46 ns (slow), hold 0.081 ns (fast); 0 violations | | | met |
-| Model rows | | | | | not built |
+| Model against transistors, mean output at 40 uA (model bench) | at most 20 mV | 8.3 mV | 5.5 mV | 15.1 mV | met; `signoff sim`, see below |
+| Worst output error after trim, 1000 samples (model) | at most 60 mV | 35.7 mV | 35.3 mV | 51.3 mV | met; `signoff sim`, see below |
+| Worst mean shift over long supply records (model) | at most 15 mV | 0.60 mV | 24.3 mV | 0.68 mV | open at slow_cold |
+
+The three model rows come from `signoff sim signoff/gibcts.toml model --corner CORNER`, run once at each corner
+on the model bench of commit f9ef357, not from the CI run above (extracted core, schematic sense cells).
+doc/model.md describes the model, its runs and these figures. The supply projection misses at slow_cold
+because the drawn core's charge per pulse collapses at 1.03 V, the low half of the 100 mV supply waves; the
+failure note on the supply projection at slow_cold splits it and records the attempts.
 
 The drawn core holds 165,142 um2 of MIM, under the kit's recommended 174,800 um2 for a chip with the sense
 block's 4,094 um2 added (doc/failures/mim-area.md).
@@ -106,13 +114,14 @@ each view's counts and then the worse of the two.
 | xschem/ | leaf cells; xschem/gen/ holds the short scripts that type out the generated ones |
 | spice/ | hand-written blocks (clkgen, cts_stage, out_stage, sense, trim_logic), the drawn core's schematic (pump_core) and the gibcts top |
 | layout/ | the Magic script of the pump core and its plot script |
-| scripts/ | the crossings run |
+| scripts/ | the crossings run, the datasheet's runs and plots, and the supply attempts' core runs |
 | rtl/, tb/ | trim_sar.sv, its Icarus benches and the stand-in that holds one trim code |
 | benches/ | plain ngspice decks |
 | measure/ | Python measurement code for the benches' post scripts, the logic benches' counts and the layout rule check |
+| model/ | the Python model of the pump, the loop, the sense block and the trim search, and its command bench (doc/model.md) |
 | flow/ | the OpenROAD run of trim_sar |
 | signoff/ | the locked limits, our configuration and the pending list |
-| doc/ | design review and design failure notes |
+| doc/ | datasheet, model, design review and design failure notes |
 
 ## Bench CPU time
 
@@ -137,6 +146,10 @@ time is on the pending list.
 | logic, reset, flow (Icarus and OpenROAD) | 1 each | under 3 |
 | planted faults (a start-up at typ in that run) | 1 | 17 |
 | pump_core.toml: DRC, extraction, LVS, rules, capacity (extracted) | | 2.5 in all |
+
+The model bench came later: `signoff sim signoff/gibcts.toml model --corner typ` took 17 minutes of wall
+time and 20 CPU minutes beside other simulations (sense runs, core run and the comparison at 40 uA). It runs
+at each corner, and its planted fault (CA one unit short) runs the core bench at each corner.
 
 ## Trim across the ranges
 

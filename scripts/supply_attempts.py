@@ -1,4 +1,4 @@
-"""The model's core run on a variant of the schematic pump core, with meters on C1, CA, MP1, MA and MD."""
+"""The model's core run on a changed copy of the pump core, with meters on its switches and flying capacitors."""
 
 import argparse
 import os
@@ -11,8 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import rawfile, waveform  # noqa: E402
-from measure import regulate  # noqa: E402
+from measure import rawfile, regulate, waveform  # noqa: E402
 from model import compare_run, core_run, spice, supply  # noqa: E402
 
 RAW = core_run.RAW
@@ -57,18 +56,14 @@ cw_v1va V1 VA 39f
 """
 
 # VARIANTS
-# (kind of element, share of its units to add); an extracted finger or a schematic unit is repeated.
+# A doubled kind gets a parallel copy of every extracted finger, or of its one schematic line. A resized kind
+# gets the new size on every unit.
 VARIANTS = {
     "drawn": (),
-    "mp1": (("mp1", 1.0),),
-    "ma": (("ma", 1.0),),
-    "md": (("md", 1.0),),
-    "c1": (("c1", 0.5),),
-    "ca": (("ca", 0.5),),
-    "cb2": (("cb2", "w=12u l=12u"),),
-    "pf": (("pf", 1.0),),
-    "ma_narrow": (("ma", "w=7u l=0.5u"),),
-    "pull_down": (("nbh", 1.0), ("nbl", 1.0)),
+    "cb2": (("resize", "cb2", "w=12u l=12u"),),
+    "pf": (("double", "pf"),),
+    "ma_narrow": (("resize", "ma", "w=7u l=0.5u"),),
+    "pull_down": (("double", "nbh"), ("double", "nbl")),
 }
 
 
@@ -76,10 +71,13 @@ def kind_of(words):
     """Which metered element a netlist line is, or None."""
     if len(words) < 4 or not words[0].lower().startswith("x"):
         return None
-    model = next((word.lower() for word in words[1:] if not "=" in word and word.lower().startswith(("sg13", "cap"))),
-                 None)
-    nets = [word.lower() for word in words[1:words.index(next(w for w in words if w.lower() == model))]]
-    if model and model.startswith("sg13") and len(nets) == 4:
+    position = next((index for index, word in enumerate(words) if index and "=" not in word
+                     and word.lower().startswith(("sg13", "cap_cmim"))), None)
+    if position is None:
+        return None
+    model = words[position].lower()
+    nets = [word.lower() for word in words[1:position]]
+    if model.startswith("sg13") and len(nets) == 4:
         drain, gate, source, well = nets
         for name, (want_gate, want_well, channel, _, *kind) in SWITCHES.items():
             if (gate == want_gate and well == want_well and {drain, source} == channel
@@ -106,12 +104,6 @@ def metered(line, kind):
     raise AttemptError(f"{words[0]} has no {wanted} terminal")
 
 
-def repeated(line, count):
-    """count copies of a unit or finger under new names."""
-    words = line.split()
-    return [" ".join([f"{words[0]}_added{index}"] + words[1:]) for index in range(count)]
-
-
 VECTORS = {
     "v1": "v(v1)", "va": "v(va)", "ph1": "v(ph1)", "ph2": "v(ph2)", "vdd_level": "v(vdd)",
     "g1": "v(xcore.g1)", "g2b": "v(xcore.vc2_g2b)", "g2": "v(xcore.g2)", "vh": "v(xcore.vh)",
@@ -133,13 +125,6 @@ class AttemptError(Exception):
     pass
 
 
-def replace_once(text, pattern, replacement):
-    changed, count = re.subn(pattern, replacement, text)
-    if count == 0:
-        raise AttemptError(f"no line of pump_core matches {pattern!r}")
-    return changed, count
-
-
 def variant_netlist(netlist, name):
     """The cells netlist with pump_core metered and changed as the variant says; the schematic gets its wiring."""
     if name not in VARIANTS:
@@ -155,32 +140,17 @@ def variant_netlist(netlist, name):
     if not all(counts.values()):
         raise AttemptError(f"pump_core lacks some metered element: {counts}")
     added = []
-    for kind, share in VARIANTS[name]:
-        if isinstance(share, str):
-            # a new size for every unit of the kind
-            sizes = dict(word.split("=") for word in share.split())
-            for index, found_kind in enumerate(kinds):
-                if found_kind == kind:
-                    lines[index] = re.sub(r"\b(w|l)=[0-9.]+u", lambda match: f"{match[1]}={sizes[match[1]]}",
-                                          lines[index])
-            continue
-        units = [line for line, found_kind in zip(lines, kinds) if found_kind == kind]
+    for action, kind, *size in VARIANTS[name]:
+        units = [index for index, found_kind in enumerate(kinds) if found_kind == kind]
         if not units:
             raise AttemptError(f"pump_core has no {kind} for the variant {name}")
-        if not extracted and kind in SWITCHES:
-            # one schematic line with ng fingers: widen it instead
-            words = units[0].split()
-            fingers = int(re.search(r"ng=(\d+)", units[0])[1])
-            width = float(re.search(r"w=([0-9.]+)u", units[0])[1])
-            more = round(fingers * share)
-            added.append(re.sub(r"w=[0-9.]+u", f"w={width / fingers * more:g}u",
-                                re.sub(r"ng=\d+", f"ng={more}", units[0])).replace(words[0], words[0] + "_added", 1))
-        else:
-            more = round(len(units) * share)
-            if more < 1:
-                raise AttemptError(f"{name} adds no unit of {kind}")
-            for index, line in enumerate(units[:more] if more <= len(units) else units * (more // len(units))):
-                added += repeated(line.replace(line.split()[0], f"{line.split()[0]}_{index}", 1), 1)
+        for index in units:
+            if action == "resize":
+                sizes = dict(word.split("=") for word in size[0].split())
+                lines[index] = re.sub(r"\b(w|l)=[0-9.]+u", lambda match: f"{match[1]}={sizes[match[1]]}", lines[index])
+            else:
+                words = lines[index].split()
+                added.append(" ".join([f"{words[0]}_added"] + words[1:]))
     lines += added
     out = []
     for line in lines:

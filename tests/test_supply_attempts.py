@@ -79,15 +79,27 @@ def test_boost_capacitor_is_resized(tmp_path):
 
 
 def test_extracted_fingers_are_repeated_and_get_no_wiring(tmp_path):
-    text = body(supply_attempts.variant_netlist(write(tmp_path, EXTRACTED), "mp1"))
-    assert text.count(" g1 ") == 4
-    assert text.count("vdd_mp1") == 5
+    text = body(supply_attempts.variant_netlist(write(tmp_path, EXTRACTED), "pf"))
+    assert "X7_added g2 V1 va_pf wh" in text
+    assert text.count("va_pf") == 3
+    assert text.count("vdd_mp1") == 3
     assert "cw_v1" not in text
 
 
-def test_schematic_switch_is_widened_once(tmp_path):
-    text = body(supply_attempts.variant_netlist(write(tmp_path, SCHEMATIC), "md"))
-    assert "xmd_added vout_md V1 VA WD sg13_hv_pmos w=100u l=0.5u ng=10" in text
+def test_schematic_switch_is_doubled_once(tmp_path):
+    text = body(supply_attempts.variant_netlist(write(tmp_path, SCHEMATIC), "pf"))
+    assert text.count("xpf_added G2 V1 va_pf WH sg13_hv_pmos w=40u l=0.5u ng=8") == 1
+    assert text.count("xpf") == 2
+
+
+def test_switch_is_narrowed(tmp_path):
+    text = body(supply_attempts.variant_netlist(write(tmp_path, EXTRACTED), "ma_narrow"))
+    assert "X3 VA g2 v1_ma wa sg13_hv_pmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=7u l=0.5u" in text
+
+
+def test_variant_without_its_device_raises(tmp_path):
+    with pytest.raises(supply_attempts.AttemptError):
+        supply_attempts.variant_netlist(write(tmp_path, EXTRACTED), "pull_down")
 
 
 def test_unknown_variant_raises(tmp_path):

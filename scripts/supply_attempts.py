@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import pickle
 import re
 import sys
 from pathlib import Path
@@ -64,6 +63,7 @@ VARIANTS = {
     "pf": (("double", "pf"),),
     "ma_narrow": (("resize", "ma", "w=7u l=0.5u"),),
     "pull_down": (("double", "nbh"), ("double", "nbl")),
+    "cb2_pull_down": (("resize", "cb2", "w=12u l=12u"), ("double", "nbh"), ("double", "nbl")),
 }
 
 
@@ -380,8 +380,6 @@ def main(arguments=None):
             KEEP.mkdir(parents=True, exist_ok=True)
             (folder / "model_core" / RAW).replace(KEEP / f"{options.variant}_{corner}.raw")
         pump = core_run.fit(plot, vdd, *core_run.parasitics(netlist))
-        with open(KEEP / f"{options.variant}_{corner}.pump", "wb") as handle:
-            pickle.dump(pump, handle)
         report(plot, pump, vdd)
         if options.shift:
             worst, name = supply.worst_shift(pump, THRESHOLD, THRESHOLD_PER_VDD, LOAD)

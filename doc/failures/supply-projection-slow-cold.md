@@ -6,7 +6,7 @@ the drawn core brings 1.11 pC per pulse into 2.50 V, while 40 uA and the divider
 pump runs every cycle and VOUT sags by about 45 mV for as long as the supply stays low.
 
 All figures below come from the model's core run (benches/model_core.sp) on the extracted core at slow_cold with
-a 0 V meter on each switch and flying capacitor. The run is `python3 scripts/supply_attempts.py VARIANT`, a
+a 0 V meter on each switch and flying capacitor. The run is `python3 scripts/supply_attempts.py VARIANT --shift`, a
 command bench with the model bench's cells in a scratch configuration, called as `signoff sim CONFIG VARIANT
 --corner CORNER`. The worst shift is model.supply.worst_shift on the fitted Pump with the sense half's slow_cold
 threshold (2.5082 V, dVth/dVDD of 0.005 V/V).
@@ -58,19 +58,21 @@ extracted fingers, so the wiring of a change is not in these figures. Charges ar
 | 1. cb2 of 12 x 12 um (was 8 x 8) | 2.14 pC | 3.22 pC | 0.35 pC | 6.1 mV | 9.10 pC | 5.65 pC |
 | 2. pf of 80 um (was 40) | 0.83 pC | 2.99 pC | 1.60 pC | 26.7 mV | 9.16 pC | 5.51 pC |
 | 3. MA of 14 um (was 20) | 1.72 pC | 2.96 pC | 0.73 pC | 17.7 mV | 8.79 pC | 5.36 pC |
-| 4. G2B pull-down doubled | 1.93 pC | 3.03 pC | 0.00 pC | 22.7 mV | not run | not run |
+| 4. G2B pull-down doubled | 1.93 pC | 3.03 pC | 0.00 pC | 22.7 mV | 9.14 pC | 5.60 pC |
 
 Every worst shift is from the square wave at 10 kHz.
 
-1. The larger cb2 pulls G2B further down when ON2 falls, so pa lifts G2 before PH2 rises. The overhead at
-   slow_cold fell from 4.88 to 4.33 pC. At fast_hot VA's peak stayed at 3.25 V and G2B's peak fell from 2.45 to
-   2.35 V. It adds 80 um2 of MIM, well within the chip's spare MIM area.
+1. The larger cb2 couples ON2's fall more strongly into G2B, which stands 0.1 V lower as PH2 rises. G2 is then
+   at 1.53 V instead of 0.79 V, and MA returns 0.35 pC. G2B still does not reach VSS at 1.03 V (its low is
+   1.10 V), so the cause remains. The overhead at slow_cold fell from 4.88 to 4.33 pC. At fast_hot G2B's peak
+   fell from 2.45 to 2.35 V. It adds 80 um2 of MIM, well within the chip's spare MIM area.
 2. pf conducts only once V1 has fallen, which is after the backflow, and the wider device loads G2 further, so
    MA returned more.
 3. A narrower MA returns less charge, but it also passes less in phase A (MA short of 10 mV at 1.03 V).
-4. Doubling nbh and nbl removes the backflow, but pa then fights the G2 pull-down at the start of phase A. VC2
-   took 0.49 pC from pa at 1.03 V (0.16 pC in the drawn core), and VH drew 0.27 pC back from VOUT. This run's operating
-   point needed source stepping, which the model's run rejects, so its figures were read from the kept record.
+4. Doubling nbh and nbl brings G2B to VSS and removes the backflow, but pa then fights the G2 pull-down at the
+   start of phase A. VC2 took 0.49 pC from pa at 1.03 V (0.16 pC in the drawn core), and VH drew 0.27 pC back
+   from VOUT. Its slow_cold run's operating point needed source stepping, which the model's run rejects, so
+   its figures were read from the kept record (`--reread`).
 
 We checked attempt 1 in the whole circuit with the supply held at 1.03 V (model.compare_run's deck at 40 uA,
 slow_cold, extracted core, `python3 scripts/supply_attempts.py VARIANT --whole 1.03` in the same scratch
@@ -80,7 +82,7 @@ The model, started at 2.50 V and run over the same 66 cycles, gives 2.4582 and 2
 in steady state.
 
 The charge per pulse at fast_hot, which sets the ripple there, fell by 1.3 % with attempt 1, so the ripple does
-not grow. VA's peak at fast_hot did not rise in any attempt. The stress and supply
+not grow. VA's peak at fast_hot moved from 3.250 V to between 3.227 and 3.251 V. The stress and supply
 benches, the pump-core bench rows and the layout were not run on any attempt.
 
 ## Conclusion

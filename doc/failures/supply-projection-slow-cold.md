@@ -6,10 +6,10 @@ the drawn core brings 1.11 pC per pulse into 2.50 V, while 40 uA and the divider
 pump runs every cycle and VOUT sags by about 45 mV for as long as the supply stays low.
 
 All figures below come from the model's core run (benches/model_core.sp) on the extracted core at slow_cold with
-a 0 V meter on each switch and flying capacitor. The run is `python3 scripts/supply_attempts.py VARIANT --shift`, a
-command bench with the model bench's cells in a scratch configuration, called as `signoff sim CONFIG VARIANT
---corner CORNER`. The worst shift is model.supply.worst_shift on the fitted Pump with the sense half's slow_cold
-threshold (2.5082 V, dVth/dVDD of 0.005 V/V).
+a 0 V meter on each switch and flying capacitor. The run is `python3 scripts/supply_attempts.py VARIANT
+--shift`, a command bench with the model bench's cells in a scratch configuration, called as `signoff sim CONFIG
+VARIANT --corner CORNER`. The worst shift is model.supply.worst_shift on the fitted Pump with the sense half's
+slow_cold threshold (2.5082 V, dVth/dVDD of 0.005 V/V).
 
 ## Split
 
@@ -59,20 +59,23 @@ extracted fingers, so the wiring of a change is not in these figures. Charges ar
 | 2. pf of 80 um (was 40) | 0.83 pC | 2.99 pC | 1.60 pC | 26.7 mV | 9.16 pC | 5.51 pC |
 | 3. MA of 14 um (was 20) | 1.72 pC | 2.96 pC | 0.73 pC | 17.7 mV | 8.79 pC | 5.36 pC |
 | 4. G2B pull-down doubled | 1.93 pC | 3.03 pC | 0.00 pC | 22.7 mV | 9.14 pC | 5.60 pC |
+| 5. Attempts 1 and 4 together | 1.91 pC | 2.95 pC | 0.00 pC | 24.5 mV | 9.04 pC | 5.80 pC |
 
 Every worst shift is from the square wave at 10 kHz.
 
 1. The larger cb2 couples ON2's fall more strongly into G2B, which stands 0.1 V lower as PH2 rises. G2 is then
-   at 1.53 V instead of 0.79 V, and MA returns 0.35 pC. G2B still does not reach VSS at 1.03 V (its low is
-   1.10 V), so the cause remains. The overhead at slow_cold fell from 4.88 to 4.33 pC. At fast_hot G2B's peak
-   fell from 2.45 to 2.35 V. It adds 80 um2 of MIM, well within the chip's spare MIM area.
+   at 1.53 V instead of 0.79 V, and MA returns 0.35 pC. G2B still does not reach VSS at 1.03 V (its low is 1.10
+   V), so the cause remains. The overhead at slow_cold fell from 4.88 to 4.33 pC. At fast_hot G2B's peak fell
+   from 2.45 to 2.35 V. It adds 80 um2 of MIM, well within the chip's spare MIM area.
 2. pf conducts only once V1 has fallen, which is after the backflow, and the wider device loads G2 further, so
    MA returned more.
 3. A narrower MA returns less charge, but it also passes less in phase A (MA short of 10 mV at 1.03 V).
 4. Doubling nbh and nbl brings G2B to VSS and removes the backflow, but pa then fights the G2 pull-down at the
    start of phase A. VC2 took 0.49 pC from pa at 1.03 V (0.16 pC in the drawn core), and VH drew 0.27 pC back
-   from VOUT. Its slow_cold run's operating point needed source stepping, which the model's run rejects, so
-   its figures were read from the kept record (`--reread`).
+   from VOUT. Its slow_cold run's operating point needed source stepping, which the model's run rejects, so its
+   figures were read from the kept record (`--reread`).
+5. With both changes pa's draw rises to 0.40 pC at 1.03 V and outweighs what cb2 gains. The slow_cold run's
+   operating point again needed source stepping.
 
 We checked attempt 1 in the whole circuit with the supply held at 1.03 V (model.compare_run's deck at 40 uA,
 slow_cold, extracted core, `python3 scripts/supply_attempts.py VARIANT --whole 1.03` in the same scratch
@@ -82,8 +85,8 @@ The model, started at 2.50 V and run over the same 66 cycles, gives 2.4582 and 2
 in steady state.
 
 The charge per pulse at fast_hot, which sets the ripple there, fell by 1.3 % with attempt 1, so the ripple does
-not grow. VA's peak at fast_hot moved from 3.250 V to between 3.227 and 3.251 V. The stress and supply
-benches, the pump-core bench rows and the layout were not run on any attempt.
+not grow. VA's peak at fast_hot moved from 3.250 V to between 3.227 and 3.251 V. The stress and supply benches,
+the pump-core bench rows and the layout were not run on any attempt.
 
 ## Conclusion
 
@@ -91,6 +94,9 @@ The row is within reach. Attempt 1 brings the model's worst shift at slow_cold t
 at fast_hot nearly unchanged. Its costs are 80 um2 of MIM and 0.25 pC more overhead at fast_hot. The pump-core
 bench recorded 4.78 pC of overhead there against its 5 pC limit (note on the supply shift at slow_cold), so that
 row may not hold if the rise carries over. Before it is taken, the supply bench at slow_cold must run on the
-redrawn and extracted core, along with the pump-core rows and the stress bench at fast_hot. Note that the
-pump-core bench reads MA's backflow only at the corner's supply (1.08 V at slow_cold), so it cannot see this
-failure.
+redrawn and extracted core, along with the pump-core rows and the stress bench at fast_hot.
+
+Attempt 1 only eases the cause. G2B's pull-down still barely conducts at 1.03 V, and attempts 4 and 5 show that
+a stronger pull-down alone reopens the fight between pa and the G2 pull-down. A lasting fix needs a G2B
+pull-down that works at 1.03 V and releases pa only after the G2 pull-down has let go. Note that the pump-core
+bench reads MA's backflow only at the corner's supply (1.08 V at slow_cold), so it cannot see this failure.

@@ -38,20 +38,22 @@ Each port is labelled on Metal3 at the left end of its track.
 
 ## Results
 
-From `signoff run signoff/pump_core.toml`, on the extracted layout, after MA, MP1 and VC1 were resized.
+From `signoff run signoff/pump_core.toml` in CI at commit db35727, on the extracted layout. Its analog
+blocks are those of 37eb2b9 (CB at 208 pF). That run ended SIGNOFF PASS, so the planted fault (CA's bottom plates on VA)
+was caught by LVS.
 
 | Check | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Capacity into 2.50 V, a pulse every cycle (at least 40 uA) | 119.3 uA | 55.3 uA | 184.4 uA |
+| Capacity into 2.50 V, a pulse every cycle (at least 40 uA) | 118.3 uA | 58.2 uA | 183.3 uA |
 | LVS | match | | |
 | LU.b and wide-line spacing, our own measurement | 0 and 0 violations | | |
-| Kit DRC | MIM.gR only | | |
-| Planted fault (CA's bottom plates on VA) | caught by LVS | | |
+| Kit DRC | no error | | |
 
-The pump-core bench of the schematic gives 61.8 uA at slow_cold; the wiring load behind that difference is
-split in the failure note on the core's wiring load. MIM.gR fails because the core holds more MIM than the
-kit recommends for a whole chip, which needs a circuit decision (see the failure note on MIM area). The cell
-measures about 0.26 mm2.
+The pump-core bench of signoff/gibcts.toml on the schematic gave 63.3 uA at slow_cold in the same CI run; the
+wiring load behind that difference is split in the failure note on the core's wiring load. The core holds
+165,142 um2 of MIM, under the kit's recommended total for a chip once the sense block is added (see the
+failure note on MIM area), so MIM.gR is met. The cell's bounding box is 479.9 by 539.4 um (0.259 mm2), read
+from build/gds/pump_core.gds of `make layout` with KLayout.
 
 Run times on this machine: the script 3 s, extraction and LVS 3 s, KLayout DRC 12 to 21 s alone and up to
 105 s beside other simulations, our rule measurement 15 s, the core bench 1 to 2 minutes a corner, and the

@@ -115,3 +115,9 @@ clean:
 # Each block's shortest bench at the crossings of the ranges, outside the sign-off; writes doc/crossings.md.
 crossings: all
 	python3 scripts/crossings.py
+
+# The datasheet's sweeps, two runs at a time, and its plots; build/datasheet/summary.md lists every run.
+.PHONY: datasheet
+datasheet: all
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	bash scripts/datasheet_runs.sh

@@ -53,6 +53,8 @@ SIGNOFF OPEN and `signoff run signoff/pump_core.toml` SIGNOFF PASS. signoff/pend
 | Logic bench, reset test, flow slack and routing | 0 failures, at least 32 cases, 0 unknown, slack at least 0 ns, 0 violations | 0 failures, 44 cases and 0 unknown in each view (RTL, gates); setup 23.46 ns (slow), hold 0.081 ns (fast); 0 violations | | | met |
 | Model rows | | | | | not built |
 
+doc/datasheet.md gives the full table of electrical characteristics, with its own load sweep, load step and plots.
+
 The drawn core holds 165,142 um2 of MIM, under the kit's recommended 174,800 um2 for a chip with the sense
 block's 4,094 um2 added (doc/failures/mim-area.md).
 

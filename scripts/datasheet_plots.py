@@ -205,7 +205,8 @@ def plot_ripple(plot, path, start=WARM_UP):
 
 def plot_startup(plot, path):
     time = rawfile.vector(plot, "time")
-    traces = [("VOUT", rawfile.vector(plot, "vout")), ("EN", rawfile.vector(plot, "en"))]
+    traces = [("VOUT", rawfile.vector(plot, "vout")), ("EN", rawfile.vector(plot, "en")),
+              ("CAL", rawfile.vector(plot, "xdut.cal"))]
     plt, figure, (axis,) = _figure()
     thinned = _thin(time, *(trace for _, trace in traces))
     for (label, _), trace in zip(traces, thinned[1:]):
@@ -239,8 +240,9 @@ def main(folder="build/datasheet", pictures="doc/datasheet"):
     failures, lines = [], ["| Run | Corner | Wall time (min) | Result |", "|---|---|---|---|"]
 
     def record(name, result):
-        corner, seconds, _, _ = times.get(name, ("", 0, 0, ""))
-        lines.append(f"| {name} | {corner} | {seconds / 60:.1f} | {result} |")
+        corner, seconds, _, _ = times.get(name, ("", None, 0, ""))
+        minutes = "" if seconds is None else f"{seconds / 60:.1f}"
+        lines.append(f"| {name} | {corner} | {minutes} | {result} |")
 
     def attempt(name, work):
         try:

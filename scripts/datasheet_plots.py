@@ -34,7 +34,7 @@ def summary_figures(log_text, bench):
     if "failed" in body or "no line" in body:
         raise DatasheetError(f"the {bench} run failed: {body}")
     figures = {}
-    for word in body.split():
+    for word in re.split(r",\s*", body.strip()):
         name, equals, text = word.partition("=")
         if not equals:
             raise DatasheetError(f"unreadable word {word!r} in the {bench} summary")

@@ -12,9 +12,9 @@ spec = importlib.util.spec_from_file_location("datasheet_plots", SCRIPT)
 sheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sheet)
 
-LOG = """regulate typ iload=4e-05: vout_mean=2.4993 ripple_pp=0.0331 efficiency_pct=52.1 isupply_ua=160.2 burst_max=1 limit_cycles=7 window_us=5.9
-row ripple_40u, pass: 0.0331
-Not a sign-off. Extracted netlists; runs in build/datasheet/x/spec
+LOG = """regulate typ iload=4e-05: vout_mean=2.4993, ripple_pp=0.0331, efficiency_pct=52.1, isupply_ua=160.2, burst_max=1, limit_cycles=7, window_us=5.9
+row ripple, met on the schematic: 0.0331 V (at most 0.06) at typ iload=4e-05
+Not a sign-off. Schematic of phase_driver and 14 more; runs in build/datasheet/x/spec
 """
 
 
@@ -34,7 +34,12 @@ def test_summary_figures_failed_run_raises():
 
 def test_summary_figures_none_raises():
     with pytest.raises(sheet.DatasheetError):
-        sheet.summary_figures("regulate typ: vout_mean=none ripple_pp=0.03\n", "regulate")
+        sheet.summary_figures("regulate typ: vout_mean=none, ripple_pp=0.03\n", "regulate")
+
+
+def test_summary_figures_garbled_word_raises():
+    with pytest.raises(sheet.DatasheetError):
+        sheet.summary_figures("regulate typ: vout_mean=2.5 ripple_pp=0.03\n", "regulate")
 
 
 def test_summary_figures_missing_line_raises():

@@ -110,6 +110,27 @@ def load_step(plot, start=WARM_UP, hold=1.4e-6, margin=2e-3):
     }
 
 
+# CALIBRATION
+def calibration(plot):
+    """Times of EN's rise and of CAL's rise and fall after it, in us, read at half of EN's high level."""
+    time = rawfile.vector(plot, "time")
+    enable = rawfile.vector(plot, "en")
+    cal = rawfile.vector(plot, "xdut.cal")
+    level = float(np.max(enable)) / 2
+    if level <= 0:
+        raise DatasheetError("EN never rises")
+    enable_rises = waveform.crossings(time, enable, level, 1)
+    if len(enable_rises) != 1:
+        raise DatasheetError(f"EN rises {len(enable_rises)} times, not once")
+    start = enable_rises[0]
+    cal_rises = [t for t in waveform.crossings(time, cal, level, 1) if t > start]
+    cal_falls = [t for t in waveform.crossings(time, cal, level, -1) if t > start]
+    if len(cal_rises) != 1 or len(cal_falls) != 1 or not cal_rises[0] < cal_falls[0]:
+        raise DatasheetError(f"expected CAL to rise once and then fall once after EN, found {len(cal_rises)} and {len(cal_falls)}")
+    return {"en_rise_us": start * 1e6, "cal_rise_us": cal_rises[0] * 1e6, "cal_fall_us": cal_falls[0] * 1e6,
+            "calibration_us": (cal_falls[0] - start) * 1e6}
+
+
 # RUN FOLDERS
 def run_log(folder, name):
     path = Path(folder) / f"{name}.log"
@@ -268,7 +289,13 @@ def main(folder="build/datasheet", pictures="doc/datasheet"):
     # WAVEFORMS
     attempt("regulate_typ_40u plot", lambda: plot_ripple(raw_of(folder, "regulate_typ_40u", "regulate.raw"), pictures / "ripple_40u.png"))
     attempt("startup_typ", lambda: summary_figures(run_log(folder, "startup_typ"), "startup"))
-    attempt("startup_typ plot", lambda: plot_startup(raw_of(folder, "startup_typ", "startup.raw"), pictures / "startup.png"))
+
+    def startup():
+        plot = raw_of(folder, "startup_typ", "startup.raw")
+        plot_startup(plot, pictures / "startup.png")
+        return calibration(plot)
+
+    attempt("startup_typ measured", startup)
     attempt("load_step_typ", lambda: summary_figures(run_log(folder, "load_step_typ"), "load_step"))
 
     def step():

@@ -131,6 +131,41 @@ def test_load_step_cut_record_raises(tmp_path):
         sheet.load_step(rawfile.read(path))
 
 
+# CALIBRATION
+def calibration_record(cal_rise=0.35e-6, cal_fall=1.62e-6):
+    time = np.linspace(0, 4e-6, 4001)
+    enable = np.clip((time - 0.2e-6) / 1e-9, 0, 1) * 1.2
+    cal = np.where((time >= cal_rise) & (time < cal_fall), 1.2, 0.0)
+    return {"time": time, "en": enable, "xdut.cal": cal}
+
+
+def test_calibration_known_answer(tmp_path):
+    figures = sheet.calibration(plot_of(tmp_path, calibration_record()))
+    assert figures["en_rise_us"] == pytest.approx(0.2005, abs=0.002)
+    assert figures["cal_rise_us"] == pytest.approx(0.35, abs=0.002)
+    assert figures["cal_fall_us"] == pytest.approx(1.62, abs=0.002)
+    assert figures["calibration_us"] == pytest.approx(1.42, abs=0.003)
+
+
+def test_calibration_cal_never_falling_raises(tmp_path):
+    with pytest.raises(sheet.DatasheetError):
+        sheet.calibration(plot_of(tmp_path, calibration_record(cal_fall=5e-6)))
+
+
+def test_calibration_inverted_cal_raises(tmp_path):
+    vectors = calibration_record()
+    vectors["xdut.cal"] = 1.2 - vectors["xdut.cal"]
+    with pytest.raises(sheet.DatasheetError):
+        sheet.calibration(plot_of(tmp_path, vectors))
+
+
+def test_calibration_missing_cal_raises(tmp_path):
+    vectors = calibration_record()
+    del vectors["xdut.cal"]
+    with pytest.raises(rawfile.RawError):
+        sheet.calibration(plot_of(tmp_path, vectors))
+
+
 # RUN RECORDS
 def test_wall_times_read_and_garbled(tmp_path):
     (tmp_path / "runs.csv").write_text("run,corner,wall_s,exit,command\nregulate_typ_0,typ,1200,0,signoff sim x\n")

@@ -35,16 +35,18 @@ cready ready 0 10f
 .save v(vout) v(xdut.ph2) i(vsup) i(vload)
 .tran 0.2n 15u 0 0.1n
 
-* FIGURES
-.meas tran vout_least_before min v(vout) from=3.5u to=5u
-.meas tran vout_least_at_40u min v(vout) from=5u to=10u
-.meas tran vout_most_after max v(vout) from=10u to=15u
-.meas tran iload_low avg i(vload) from=3.5u to=5u
-.meas tran iload_high avg i(vload) from=6u to=10u
-
 .control
 set num_threads=1
 option method=gear reltol=1e-3 abstol=1e-11 vntol=5e-5 rshunt=1e11
 run
 write load_step.raw v(vout) v(xdut.ph2) i(vsup) i(vload)
+
+* FIGURES
+* The measures stay in the control block: with .meas cards ngspice ran the whole analysis a second time in
+* batch mode, with the logic's co-simulation already spent.
+meas tran vout_least_before min v(vout) from=3.5u to=5u
+meas tran vout_least_at_40u min v(vout) from=5u to=10u
+meas tran vout_most_after max v(vout) from=10u to=15u
+meas tran iload_low avg i(vload) from=3.5u to=5u
+meas tran iload_high avg i(vload) from=6u to=10u
 .endc

@@ -96,8 +96,10 @@ The runs behind the table:
   (capacitance only) in every whole-circuit bench and every other block from its schematic. Rows marked
   schematic come from block benches that contain no pump core. The analog design is that of 37eb2b9.
 - PC: `signoff run signoff/pump_core.toml` in the same CI run, the drawn core alone, extracted.
-- DS: the datasheet's own sweep, `make datasheet` on commit 788650f, whose analog design is that of db35727, whole circuit with the
-  extracted core. Each run is listed with its command under "Datasheet runs".
+- DS: the datasheet's own sweep, run by scripts/datasheet_runs.sh (the body of `make datasheet`) from commit
+  788650f, whose analog design is that of db35727. Whole circuit with the extracted core, as in CI. Each run is
+  listed with its command under "Datasheet runs". The load-step rows come from a run that signoff sim marked
+  failed, for the reason given under "Load step".
 
 The predicted mean output after trim adds each sample's threshold shift to the regulate bench's mean at typ.
 Trim drift between the ends of the ranges stays within -23.3 to +33.2 mV (mean and 3 sigma over six samples,
@@ -107,9 +109,9 @@ schematic, typ, CI run), against 60 mV.
 
 EN is synchronised to the clock in two cycles, and trim_sar then holds CAL high while the pump rests. It waits
 8 cycles for the comparator to settle and makes six decisions of three votes each (sign and five magnitude
-bits), so calibration ends 28 cycles (1.4 us) after EN rises, as the RTL is written. No pump edge occurs
-during calibration. CAL then falls, READY rises and the pump runs every
-cycle until the output reaches its threshold, after which pulse skipping holds it. From a discharged output
+bits), so calibration ends 28 cycles (1.4 us) after EN rises, as the RTL is written. The start-up run at typ
+shows CAL falling 1.39 us after EN rises, and no pump edge during calibration. Once CAL falls, READY rises
+and the pump runs every cycle until the output reaches its threshold, after which pulse skipping holds it. From a discharged output
 with 40 uA drawn, VOUT is within 2 % of its final value (1 us running mean) 4.5 to 7.4 us after EN rises.
 
 ![Start-up at typ, 40 uA](datasheet/startup.png)
@@ -174,9 +176,10 @@ least output, 2.481 V, is the bottom of an ordinary ripple cycle at 40 uA. After
 the fall the pump skips more cycles and the output stays within the ripple of the 10 uA level (2.520 V at most).
 
 The figures come from scripts/datasheet_plots.py on the run's raw file. signoff sim marked the run failed
-(see "Datasheet runs"): the deck then carried its measures as .meas cards, and ngspice ran the whole analysis a
-second time after the control block, with trim_sar's co-simulation already spent, so the second pass gave
-warnings and a useless record. The raw file was written by the deck's own write command after the first
+(see "Datasheet runs"), because ngspice ran the whole analysis a second time after the control block, with
+trim_sar's co-simulation already spent, and the second pass gave warnings and a useless record. The deck then
+carried its measures as .meas cards, and we put the second pass down to them, since no other bench has such
+cards and none ran twice. The raw file was written by the deck's own write command after the first
 pass and holds its whole 15 us record (186,923 points), from which the figures and the plot are taken. The deck
 now measures inside its control block, as the other benches do, and has not been run since.
 
@@ -201,8 +204,8 @@ the plots in doc/datasheet/. The target fails when a run printed no figures or a
 signoff sim also exits 1 when a row is out of its limit at a load that the row does not cover (for example
 the no-load current row at 40 uA), so a run's exit status alone does not mark a failure.
 
-The runs were made once, with scripts/datasheet_runs.sh as committed at the start of this sweep, on a machine
-shared with other simulations. CONFIG is signoff/gibcts.toml for every run but the load step, which uses
+The runs were made once, on a machine shared with other simulations, by a first version of
+scripts/datasheet_runs.sh that differed from the committed one only in how it sets its exit status. CONFIG is signoff/gibcts.toml for every run but the load step, which uses
 signoff/wip_sheet.toml, and every command also carries `-j 1 --out build/datasheet/RUN`.
 
 <!-- runs -->

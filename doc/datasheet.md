@@ -47,7 +47,7 @@ rests, and then regulation starts.
 | Reference VREF | | 0.80 | | V |
 | Load current | 0 | | 40 | uA |
 
-The electrical characteristics are given at three corners, which span the ranges above.
+The electrical characteristics are given at three corners, which pair the ends of the ranges as follows.
 
 | Corner | Process | VDD | Temperature | Resistors | MIM |
 |---|---|---|---|---|---|
@@ -229,8 +229,9 @@ signoff/wip_sheet.toml, and every command also carries `-j 1 --out build/datashe
   benches were run at the crossings before CB was cut to 208 pF (`make crossings`).
 - Mismatch in the whole-circuit benches. Mismatch is simulated on the sense block and trim_sar alone, and the
   mean output after trim is predicted from it.
-- Noise from transient simulation, since ngspice devices are silent in a transient. The noise estimate comes
-  from .noise through the model.
+- Noise from transient simulation, since ngspice devices are silent in a transient. The noise estimate is to
+  come from .noise through the model (Model projections).
+- The load step at slow_cold and fast_hot, and steps other than 10 to 40 uA.
 - The layout of the clock generator, the sense block and trim_sar, and the wiring between the blocks, which
   are estimated as wire loads.
 - Clock frequencies other than 20 MHz, and a missing or stopped clock.

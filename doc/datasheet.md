@@ -147,8 +147,8 @@ from VDD, clocks, drivers, comparator and divider included.
 | 10 uA | slow_cold | not run by the deadline | | | | |
 | 10 uA | fast_hot | not run by the deadline | | | | |
 | 20 uA | typ | 2.5049 | 29.6 | 49.9 | 85.6 | 15 |
-| 20 uA | slow_cold | not run by the deadline | | | | |
-| 20 uA | fast_hot | not run by the deadline | | | | |
+| 20 uA | slow_cold | 2.4984 | 23.3 | 47.5 | 99.8 | 16 |
+| 20 uA | fast_hot | 2.5089 | 39.4 | 45.8 | 85.0 | 13 |
 | 40 uA | typ | 2.4993 | 33.1 | 52.1 | 162.8 | 19 |
 | 40 uA | slow_cold | 2.4971 | 22.6 | 48.5 | 194.0 | 20 |
 | 40 uA | fast_hot | 2.5053 | 41.3 | 49.1 | 157.3 | 14 |
@@ -157,7 +157,7 @@ from VDD, clocks, drivers, comparator and divider included.
 The runs at no load and 40 uA repeat the CI run's figures to the digits printed, as they should with the same
 design and benches. The supply current at 40 uA is 157 to 194 uA, within the 150 to 220 uA that the
 specification expects at full load. The no-load current is the fixed part (comparator, divider, clocks and
-the pulses that feed the divider from VOUT), so efficiency falls at light load.
+the pulses that feed the divider from VOUT), so efficiency falls at light load, to 45.8 to 49.9 % at 20 uA.
 
 ## Load step
 
@@ -220,6 +220,8 @@ signoff/wip_sheet.toml, and every command also carries `-j 1 --out build/datashe
 | regulate_fast_hot_40u | `regulate --corner fast_hot --at iload=40u` | 14.2 | figures printed |
 | regulate_typ_20u | `regulate --corner typ --at iload=20u` | 15.4 | figures printed |
 | load_step_typ | `load_step --corner typ` | 40.2 | failed: unreadable word 'ngspice: Instance: a.xdut.xlogic.asar   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.' in the load_step summary |
+| regulate_slow_cold_20u | `regulate --corner slow_cold --at iload=20u` | 15.7 | figures printed |
+| regulate_fast_hot_20u | `regulate --corner fast_hot --at iload=20u` | 13.4 | figures printed |
 <!-- /runs -->
 
 ## Not covered

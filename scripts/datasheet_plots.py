@@ -203,6 +203,7 @@ def plot_load_sweep(table, path):
         current.plot(loads, [table[corner, load]["isupply_ua"] for load in loads], "o-", label=corner)
         loaded = [load for load in loads if load > 0]
         efficiency.plot(loaded, [table[corner, load]["efficiency_pct"] for load in loaded], "o-", label=corner)
+    efficiency.axhline(45, color="gray", linestyle="--", linewidth=0.8, label="limit at 40 uA")
     efficiency.set_ylabel("efficiency (%)")
     current.set_ylabel("VDD current (uA)")
     current.set_xlabel("load current (uA)")

@@ -171,9 +171,9 @@ writes as a copy of signoff/gibcts.toml with the load-step bench added.
 The loop answers within the first cycle after the edge, because every comparison gates the next cycle. After
 the rise the pump fires more often and VOUT is inside the ripple band of the new load within 11 ns of the edge
 (the band is VOUT's range over the last 1.4 us before the next edge, with a margin of 2 mV). The mean falls by
-8.7 mV from 10 to 40 uA, in line with the regulate runs at typ (2.5049 V at 20 uA, 2.4993 V at 40 uA). The
-least output, 2.481 V, is the bottom of an ordinary ripple cycle at 40 uA. After
-the fall the pump skips more cycles and the output stays within the ripple of the 10 uA level (2.520 V at most).
+8.7 mV from 10 to 40 uA, close to the 8.0 mV between the regulate runs at typ (2.5073 V at 10 uA, 2.4993 V at
+40 uA). The least output, 2.481 V, is the bottom of an ordinary ripple cycle at 40 uA. After the fall the pump
+skips more cycles and the output stays within the ripple of the 10 uA level (2.520 V at most).
 
 The figures come from scripts/datasheet_plots.py on the run's raw file. signoff sim marked the run failed
 (see "Datasheet runs"), because ngspice ran the whole analysis a second time after the control block, with

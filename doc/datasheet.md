@@ -137,27 +137,25 @@ The regulate bench was run at four loads and three corners, each run from initia
 with the figures taken over whole limit cycles after 3.5 us (DS runs). Efficiency counts every current drawn
 from VDD, clocks, drivers, comparator and divider included.
 
-<!-- sweep -->
 | Load | Corner | Mean output (V) | Ripple (mV) | Efficiency (%) | Supply current (uA) | Wall time (min) |
 |---|---|---|---|---|---|---|
 | 0 uA | typ | 2.5095 | 27.0 |  | 7.9 | 18 |
 | 0 uA | slow_cold | 2.5048 | 15.8 |  | 6.6 | 18 |
 | 0 uA | fast_hot | 2.5135 | 37.3 |  | 12.0 | 23 |
-| 10 uA | typ | not run by the deadline | | | | |
-| 10 uA | slow_cold | not run by the deadline | | | | |
-| 10 uA | fast_hot | not run by the deadline | | | | |
+| 10 uA | typ | 2.5073 | 28.4 | 45.8 | 47.1 | 12 |
+| 10 uA | slow_cold | 2.5019 | 17.2 | 44.4 | 53.9 | 12 |
+| 10 uA | fast_hot | 2.5115 | 38.1 | 40.4 | 48.6 | 12 |
 | 20 uA | typ | 2.5049 | 29.6 | 49.9 | 85.6 | 15 |
 | 20 uA | slow_cold | 2.4984 | 23.3 | 47.5 | 99.8 | 16 |
 | 20 uA | fast_hot | 2.5089 | 39.4 | 45.8 | 85.0 | 13 |
 | 40 uA | typ | 2.4993 | 33.1 | 52.1 | 162.8 | 19 |
 | 40 uA | slow_cold | 2.4971 | 22.6 | 48.5 | 194.0 | 20 |
 | 40 uA | fast_hot | 2.5053 | 41.3 | 49.1 | 157.3 | 14 |
-<!-- /sweep -->
 
 The runs at no load and 40 uA repeat the CI run's figures to the digits printed, as they should with the same
 design and benches. The supply current at 40 uA is 157 to 194 uA, within the 150 to 220 uA that the
 specification expects at full load. The no-load current is the fixed part (comparator, divider, clocks and
-the pulses that feed the divider from VOUT), so efficiency falls at light load, to 45.8 to 49.9 % at 20 uA.
+the pulses that feed the divider from VOUT), so efficiency falls at light load, to 45.8 to 49.9 % at 20 uA and 40.4 to 45.8 % at 10 uA.
 
 ## Load step
 
@@ -208,7 +206,6 @@ The runs were made once, on a machine shared with other simulations, by a first 
 scripts/datasheet_runs.sh that differed from the committed one only in how it sets its exit status. CONFIG is signoff/gibcts.toml for every run but the load step, which uses
 signoff/wip_sheet.toml, and every command also carries `-j 1 --out build/datasheet/RUN`.
 
-<!-- runs -->
 | Run | Arguments after `signoff sim CONFIG` | Wall time (min) | Result |
 |---|---|---|---|
 | regulate_typ_0 | `regulate --corner typ --at iload=0` | 18.2 | figures printed |
@@ -219,10 +216,16 @@ signoff/wip_sheet.toml, and every command also carries `-j 1 --out build/datashe
 | regulate_slow_cold_40u | `regulate --corner slow_cold --at iload=40u` | 19.6 | figures printed |
 | regulate_fast_hot_40u | `regulate --corner fast_hot --at iload=40u` | 14.2 | figures printed |
 | regulate_typ_20u | `regulate --corner typ --at iload=20u` | 15.4 | figures printed |
-| load_step_typ | `load_step --corner typ` | 40.2 | failed: unreadable word 'ngspice: Instance: a.xdut.xlogic.asar   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.' in the load_step summary |
+| load_step_typ | `load_step --corner typ` | 40.2 | failed: ngspice ran the analysis twice, and the second pass warned of mismatched co-simulator input and output counts (3/0 and 8/0); the figures come from the first pass's raw file |
 | regulate_slow_cold_20u | `regulate --corner slow_cold --at iload=20u` | 15.7 | figures printed |
 | regulate_fast_hot_20u | `regulate --corner fast_hot --at iload=20u` | 13.4 | figures printed |
-<!-- /runs -->
+| regulate_typ_10u | `regulate --corner typ --at iload=10u` | 11.6 | figures printed |
+| regulate_slow_cold_10u | `regulate --corner slow_cold --at iload=10u` | 11.9 | figures printed |
+| regulate_fast_hot_10u | `regulate --corner fast_hot --at iload=10u` | 11.7 | figures printed |
+
+Every run exited 1, by the rule above or, for the load step, by its failure. The plot script that followed
+listed load_step_typ as its one failure and exited 1, so the sweep as a whole stands failed until the load
+step is run again with the corrected deck.
 
 ## Not covered
 

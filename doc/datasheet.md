@@ -223,9 +223,9 @@ signoff/wip_sheet.toml, and every command also carries `-j 1 --out build/datashe
 | regulate_slow_cold_10u | `regulate --corner slow_cold --at iload=10u` | 11.9 | figures printed |
 | regulate_fast_hot_10u | `regulate --corner fast_hot --at iload=10u` | 11.7 | figures printed |
 
-Every run exited 1, by the rule above or, for the load step, by its failure. The plot script that followed
-listed load_step_typ as its one failure and exited 1, so the sweep as a whole stands failed until the load
-step is run again with the corrected deck.
+Every run but the start-up (exit 0) exited 1, by the rule above or, for the load step, by its failure. The
+plot script that followed listed load_step_typ as its one failure and exited 1, so the sweep as a whole stands
+failed until the load step is run again with the corrected deck.
 
 ## Not covered
 

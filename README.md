@@ -61,6 +61,8 @@ doc/model.md describes the model, its runs and these figures. The supply project
 because the drawn core's charge per pulse collapses at 1.03 V, the low half of the 100 mV supply waves; the
 failure note on the supply projection at slow_cold splits it and records the attempts.
 
+doc/datasheet.md gives the full table of electrical characteristics, with its own load sweep, load step and plots.
+
 The drawn core holds 165,142 um2 of MIM, under the kit's recommended 174,800 um2 for a chip with the sense
 block's 4,094 um2 added (doc/failures/mim-area.md).
 

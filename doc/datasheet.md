@@ -88,7 +88,7 @@ column names where each figure comes from.
 | Pump capacity into 2.50 V, a pulse every cycle | | 58.2 | 118.3 | 183.3 | uA | at least 40 | PC |
 | Least stress margin to the device ratings | start-up | 0.092 | 0.19 | 0.30 | V | at least 0 | CI |
 | Least stress margin to the device ratings | supply square wave | 0.055 | 0.14 | 0.25 | V | at least 0 | CI |
-| Output noise | | | see Model projections | | | | model |
+| Output noise, estimate from .noise | rms at VOUT, as seen by the comparator | 0.67 | 0.71 | 0.83 | mV | | model |
 
 The runs behind the table:
 
@@ -191,7 +191,31 @@ trim_sar are not drawn yet, so the area of the whole IP is not known.
 
 ## Model projections
 
-The model's figures, among them the noise estimate, are listed here from the model bench.
+The Python model (doc/model.md) takes its parameters from block runs of the extracted core and the sense cells
+at each corner, and projects what the transistor benches cannot run: many offset samples and long supply
+records. The figures below come from `signoff sim signoff/gibcts.toml model --corner CORNER`, run once at each
+corner on the model bench of commit f9ef357 (model, with the extracted core and the schematic sense cells).
+
+| Figure | typ | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| Mean output at 40 uA, model / whole circuit | 2.5075 / 2.4992 V | 2.5028 / 2.4974 V | 2.5197 / 2.5046 V | within 20 mV of each other |
+| Worst output error after trim, 1000 offset samples, 0 and 40 uA | +35.7 mV | +35.3 mV | +51.3 mV | at most 60 mV |
+| Worst mean shift, supply records of 100 mV from 10 kHz to 10 MHz and random | 0.60 mV | 24.3 mV | 0.68 mV | at most 15 mV |
+| Output noise at the comparator, estimate | 0.71 mV rms | 0.67 mV rms | 0.83 mV rms | |
+
+The supply projection misses at slow_cold. In the low half of a slow supply wave at that corner (1.03 V) the
+pump's charge per pulse into 2.50 V falls below what 40 uA takes, so the output sags by about 40 mV while the
+supply stays low. A 1 MHz square wave, as in the transistor bench, shifts the mean by 9.5 mV there, which
+meets its row, but a supply that dips to 1.03 V for longer than a few microseconds at -20 C with slow
+transistors moves the output by about 40 mV. The failure note on the supply projection at slow_cold
+gives the cause and the attempts.
+
+The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so
+the figure adds the .noise of the divider at TAP (integrated over its whole band) and of the comparator's
+input pair in a biased state that stands for its integration phase (1 MHz to 250 MHz), referred to VOUT. It
+enters the model only as decision errors of the trim search, where it moves the worst trim error by 0.2 mV at
+most. The model's means lie above the whole circuit's because the comparator's threshold in the loop is
+2.4 to 8.9 mV below the one read on a ramp, a gap the model does not yet explain (doc/model.md).
 
 ## Datasheet runs
 
@@ -234,8 +258,8 @@ failed until the load step is run again with the corrected deck.
   benches were run at the crossings before CB was cut to 208 pF (`make crossings`).
 - Mismatch in the whole-circuit benches. Mismatch is simulated on the sense block and trim_sar alone, and the
   mean output after trim is predicted from it.
-- Noise from transient simulation, since ngspice devices are silent in a transient. The noise estimate is to
-  come from .noise through the model (Model projections).
+- Noise from transient simulation, since ngspice devices are silent in a transient. The noise figure is an
+  estimate from .noise (Model projections).
 - The load step at slow_cold and fast_hot, and steps other than 10 to 40 uA.
 - The layout of the clock generator, the sense block and trim_sar, and the wiring between the blocks, which
   are estimated as wire loads.

@@ -8,6 +8,8 @@ import numpy as np
 
 from measure import rawfile, waveform
 
+from . import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 SENSE_TEMPLATE = ROOT / "benches" / "model_sense.sp"
 NOISE_TEMPLATE = ROOT / "benches" / "model_noise.sp"
@@ -16,11 +18,7 @@ CLOCK_RISE = 10e-9
 REFERENCE = 0.8
 LEVEL_TOLERANCE = 1e-5
 
-# A transient operating point fails the run as well, because the divider ratio is read at the operating point
-# and a latch started from one may be left metastable.
-ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
-                    r"no such command|Unable to open|Too (few|many) parameters|Undefined parameter|"
-                    r"singular matrix|Gmin stepping failed|source stepping failed|Transient op started")
+ERRORS = spice.ERRORS
 
 
 class SimulationError(rawfile.RawError):
@@ -187,10 +185,10 @@ def run(folder, text, raw=None):
 
 
 def check_log(log, returncode, folder):
-    found = ERRORS.search(log)
-    if returncode != 0 or found:
-        why = found[0].strip() if found else f"exit code {returncode}"
-        raise SimulationError(f"ngspice failed in {folder}: {why}")
+    try:
+        spice.check_log(log, returncode, folder)
+    except spice.SpiceError as error:
+        raise SimulationError(str(error)) from None
 
 
 # READING

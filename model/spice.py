@@ -11,9 +11,11 @@ from .pump import ModelError
 ROOT = Path(__file__).resolve().parent.parent
 KIT = re.compile(r"\$PDK_ROOT|/ihp-sg13g2/")
 FILL = re.compile(r"@(\w+)@")
+# A transient operating point fails the run as well, because the sense runs read the divider ratio at the
+# operating point and a latch started from one may be left metastable.
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open|Too (few|many) parameters|Undefined parameter|"
-                    r"doAnalyses:|singular matrix|gmin stepping failed|source stepping failed")
+                    r"doAnalyses:|singular matrix|[Gg]min stepping failed|source stepping failed|Transient op started")
 
 
 class SpiceError(Exception):

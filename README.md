@@ -107,7 +107,9 @@ Other targets: `make layout` writes build/gds/pump_core.gds, `make layout-png` t
 `make crossings` runs each block's shortest bench at the crossings of the ranges (doc/crossings.md).
 `make gates` writes build/rtl/trim_sar_gates.v, the Yosys netlist of trim_sar on the kit's typical
 Liberty. `make logic-bench` and `make reset-test` run their bench on the RTL and on that netlist, and print
-each view's counts and then the worse of the two.
+each view's counts and then the worse of the two. `make datasheet` runs the datasheet's sweep of loads and
+corners, its start-up and its load step with `signoff sim` (about four hours of CPU time, two runs at a time)
+and draws its plots from them; build/datasheet/runs.csv records each run, failures too.
 
 ## Layout of the project
 

@@ -77,10 +77,10 @@ column names where each figure comes from.
 | Calibration, EN's rise to CAL's fall | | | 1.39 | | us | | DS |
 | Least output after EN low for 3 us | 40 uA | | 1.69 | | V | | CI |
 | Recovery after EN rises again, within 2 % | 40 uA | | 3.03 | | us | at most 20 | CI |
-| Load step 10 to 40 uA, least output | 20 ns edge | | 2.481 | | V | | DS, failed run |
-| Load step, mean output at 10 / 40 uA | 1.4 us before each edge | | 2.507 / 2.498 | | V | | DS, failed run |
-| Load step 10 to 40 uA, settling into the new ripple band | | | 0.01 | | us | | DS, failed run |
-| Load step 40 to 10 uA, settling into the new ripple band | | | 0 | | us | | DS, failed run |
+| Load step 10 to 40 uA, least output | 20 ns edge | | 2.481 | | V | | DS |
+| Load step, mean output at 10 / 40 uA | 1.4 us before each edge | | 2.507 / 2.498 | | V | | DS |
+| Load step 10 to 40 uA, settling into the new ripple band | | | 0.01 | | us | | DS |
+| Load step 40 to 10 uA, settling into the new ripple band | | | 0 | | us | | DS |
 | Comparator threshold after trim, 12 mismatch samples | | 2.4956 | | 2.5123 | V | within 60 mV of 2.50 | CI, schematic |
 | Mean output after trim, predicted from the samples | 0 and 40 uA | 2.489 | | 2.516 | V | 2.44 to 2.56 | CI |
 | Trim step, input-referred | up / down | 0.77 / 0.84 | 1.03 / 1.09 | 1.29 / 1.22 | mV | 0.6 to 1.5 | CI, schematic |
@@ -98,8 +98,8 @@ The runs behind the table:
 - PC: `signoff run signoff/pump_core.toml` in the same CI run, the drawn core alone, extracted.
 - DS: the datasheet's own sweep, run by scripts/datasheet_runs.sh (the body of `make datasheet`) from commit
   788650f, whose analog design is that of db35727. Whole circuit with the extracted core, as in CI. Each run is
-  listed with its command under "Datasheet runs". The load-step rows come from a run that signoff sim marked
-  failed, for the reason given under "Load step".
+  listed with its command under "Datasheet runs". The load-step rows come from the second run of its
+  bench, on the same analog design (section "Load step").
 
 The predicted mean output after trim adds each sample's threshold shift to the regulate bench's mean at typ.
 Trim drift between the ends of the ranges stays within -23.3 to +33.2 mV (mean and 3 sigma over six samples,
@@ -173,13 +173,11 @@ the rise the pump fires more often and VOUT is inside the ripple band of the new
 40 uA). The least output, 2.481 V, is the bottom of an ordinary ripple cycle at 40 uA. After the fall the pump
 skips more cycles and the output stays within the ripple of the 10 uA level (2.520 V at most).
 
-The figures come from scripts/datasheet_plots.py on the run's raw file. signoff sim marked the run failed
-(see "Datasheet runs"), because ngspice ran the whole analysis a second time after the control block, with
-trim_sar's co-simulation already spent, and the second pass gave warnings and a useless record. The deck then
-carried its measures as .meas cards, and we put the second pass down to them, since no other bench has such
-cards and none ran twice. The raw file was written by the deck's own write command after the first
-pass and holds its whole 15 us record (186,923 points), from which the figures and the plot are taken. The deck
-now measures inside its control block, as the other benches do, and has not been run since.
+The figures come from scripts/datasheet_plots.py on the run's raw file. The first run of the bench, with its
+measures as .meas cards, ran the analysis a second time after its control block, with trim_sar's
+co-simulation already spent, and signoff sim marked it failed. The deck now measures inside its control block,
+as the other benches do, and its second run (listed below) ran once, exited 0 and gave the same figures as the
+first pass of the first run to the digits printed.
 
 ## Area
 
@@ -240,16 +238,17 @@ signoff/wip_sheet.toml, and every command also carries `-j 1 --out build/datashe
 | regulate_slow_cold_40u | `regulate --corner slow_cold --at iload=40u` | 19.6 | figures printed |
 | regulate_fast_hot_40u | `regulate --corner fast_hot --at iload=40u` | 14.2 | figures printed |
 | regulate_typ_20u | `regulate --corner typ --at iload=20u` | 15.4 | figures printed |
-| load_step_typ | `load_step --corner typ` | 40.2 | failed: ngspice ran the analysis twice, and the second pass warned of mismatched co-simulator input and output counts (3/0 and 8/0); the figures come from the first pass's raw file |
+| load_step_typ | `load_step --corner typ` | 40.2 | failed: ngspice ran the analysis twice, and the second pass warned of mismatched co-simulator input and output counts (3/0 and 8/0); replaced by the run below |
+| load_step_typ, again | `load_step --corner typ`, with the corrected deck, by `bash scripts/datasheet_runs.sh load_step_typ` | 23.1 | figures printed, exit 0 |
 | regulate_slow_cold_20u | `regulate --corner slow_cold --at iload=20u` | 15.7 | figures printed |
 | regulate_fast_hot_20u | `regulate --corner fast_hot --at iload=20u` | 13.4 | figures printed |
 | regulate_typ_10u | `regulate --corner typ --at iload=10u` | 11.6 | figures printed |
 | regulate_slow_cold_10u | `regulate --corner slow_cold --at iload=10u` | 11.9 | figures printed |
 | regulate_fast_hot_10u | `regulate --corner fast_hot --at iload=10u` | 11.7 | figures printed |
 
-Every run but the start-up (exit 0) exited 1, by the rule above or, for the load step, by its failure. The
-plot script that followed listed load_step_typ as its one failure and exited 1, so the sweep as a whole stands
-failed until the load step is run again with the corrected deck.
+Every run of the first pass but the start-up (exit 0) exited 1, by the rule above or, for the load step, by
+its failure. The load step was then run again alone, beside the CI run of this design, and the plot script
+that followed it read every run and exited 0. `make datasheet` has not been run end to end in one go.
 
 ## Not covered
 

@@ -24,6 +24,8 @@ signoff/pump_core.toml judges the drawn core alone on its extracted netlist.
 The figures come from one `bash .ci/run` on a fresh clone of this design (commit 37eb2b9, CB at 208 pF,
 VC2 with its second boost capacitor), with an empty HOME. Its `signoff run signoff/gibcts.toml` ended
 SIGNOFF OPEN and `signoff run signoff/pump_core.toml` SIGNOFF PASS. signoff/pending lists what is open and why.
+A later `bash .ci/run` on a fresh clone of commit c3adafe, which adds the model bench and the fault of CA one
+unit short, gave the same figures to the digits shown, the model rows below, and the same two verdicts.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -56,7 +58,8 @@ SIGNOFF OPEN and `signoff run signoff/pump_core.toml` SIGNOFF PASS. signoff/pend
 | Worst mean shift over long supply records (model) | at most 15 mV | 0.60 mV | 24.3 mV | 0.68 mV | open at slow_cold |
 
 The three model rows come from `signoff sim signoff/gibcts.toml model --corner CORNER`, run once at each corner
-on the model bench of commit f9ef357, not from the CI run above (extracted core, schematic sense cells).
+on the model bench of commit f9ef357 (extracted core, schematic sense cells), and the CI run of c3adafe gave
+the same figures.
 doc/model.md describes the model, its runs and these figures. The supply projection misses at slow_cold
 because the drawn core's charge per pulse collapses at 1.03 V, the low half of the 100 mV supply waves; the
 failure note on the supply projection at slow_cold splits it and records the attempts.
@@ -128,6 +131,11 @@ and draws its plots from them; build/datasheet/runs.csv records each run, failur
 | doc/ | datasheet, model, design review and design failure notes |
 
 ## Bench CPU time
+
+The CI run of c3adafe, with the model bench and three faults in signoff/gibcts.toml, took 65 minutes of wall
+time (its `signoff run signoff/gibcts.toml` 63 minutes, the faults 3.5 of them) on a machine that ran one
+other simulation for its first 15 minutes. Its CPU time was not measured. The table below is from the
+earlier run.
 
 The CI run behind the results table took 94 minutes of wall time and 384 CPU minutes; its `signoff run
 signoff/gibcts.toml` took 91 minutes. Three other jobs shared the eight cores for most of it (the load

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import rawfile, waveform
+from measure import drift, rawfile, waveform
 
 from . import spice
 
@@ -38,11 +38,10 @@ def mismatch_header(header, seed):
 
 def at_condition(header, temp, vdd):
     """The header with its temperature and supply replaced."""
-    text, temps = re.subn(r"(?m)^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", header)
-    text, supplies = re.subn(r"(?m)^\.param vdd=\S+[ \t]*$", f".param vdd={vdd:g}", text)
-    if temps != 1 or supplies != 1:
-        raise SimulationError(f"the header holds {temps} .temp and {supplies} .param vdd lines, not one of each")
-    return text
+    try:
+        return drift.at_extreme(header, temp, vdd)
+    except rawfile.RawError as error:
+        raise SimulationError(str(error)) from None
 
 
 def header_condition(header):

@@ -289,22 +289,15 @@ def main(folder="build/datasheet", pictures="doc/datasheet"):
 
     # WAVEFORMS
     attempt("regulate_typ_40u plot", lambda: plot_ripple(raw_of(folder, "regulate_typ_40u", "regulate.raw"), pictures / "ripple_40u.png"))
-    attempt("startup_typ", lambda: summary_figures(run_log(folder, "startup_typ"), "startup"))
+    def drawn_and_measured(run, bench, draw, measure):
+        plot = raw_of(folder, run, f"{bench}.raw")
+        draw(plot, pictures / f"{bench}.png")
+        return measure(plot)
 
-    def startup():
-        plot = raw_of(folder, "startup_typ", "startup.raw")
-        plot_startup(plot, pictures / "startup.png")
-        return calibration(plot)
-
-    attempt("startup_typ measured", startup)
-    attempt("load_step_typ", lambda: summary_figures(run_log(folder, "load_step_typ"), "load_step"))
-
-    def step():
-        plot = raw_of(folder, "load_step_typ", "load_step.raw")
-        plot_load_step(plot, pictures / "load_step.png")
-        return load_step(plot)
-
-    attempt("load_step_typ measured", step)
+    for run, bench, draw, measure in (("startup_typ", "startup", plot_startup, calibration),
+                                      ("load_step_typ", "load_step", plot_load_step, load_step)):
+        attempt(run, lambda: summary_figures(run_log(folder, run), bench))
+        attempt(f"{run} measured", lambda: drawn_and_measured(run, bench, draw, measure))
 
     # SUMMARY
     (folder / "summary.md").write_text("\n".join(lines) + "\n")

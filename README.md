@@ -32,12 +32,12 @@ unit short, gave the same figures to the digits shown, the model rows below, and
 | Whole circuit regulates from enable (startup.vout_final) | 2.44 to 2.56 V | 2.498 V | 2.497 V | 2.504 V | met |
 | Start-up time, 40 uA | at most 20 us | 5.28 us | 7.40 us | 4.50 us | met |
 | Pump edges during calibration | 0 | 0 | 0 | 0 | met |
-| Least stress margin, start-up | at least 0 V | 0.19 V | 0.30 V | 0.092 V | met |
+| Least stress margin, start-up, every node discharged | at least 0 V | 0.19 V | 0.30 V | 0.092 V | met |
 | Least stress margin, supply square wave | at least 0 V | 0.14 V | 0.25 V | 0.055 V | met, thin at fast_hot |
 | Mean output, 0 and 40 uA (regulate) | 2.44 to 2.56 V | 2.510 / 2.499 V | 2.505 / 2.497 V | 2.513 / 2.505 V | met |
 | Ripple at 40 uA | at most 60 mV | 33.1 mV | 22.6 mV | 41.3 mV | met |
 | Supply square wave, mean shift | at most 15 mV | 1.1 mV | 9.5 mV | 1.2 mV | met |
-| Efficiency at 40 uA | at least 45 % | 52.1 % | 48.5 % | 49.1 % | met |
+| Efficiency at 40 uA | at least 45 % | 52.1 % | 48.5 % | 49.1 % | met at the three corners; below 45 % at ss, 1.08 V, 85 C |
 | No-load supply current | at most 20 uA | 7.9 uA | | | met |
 | Threshold after trim, 12 samples | within 60 mV of 2.50 V | 2.4956 to 2.5123 V (-10.0 to +6.7 mV from the unmatched 2.5056 V); mean and 3 sigma +21.5 mV | | | met at typ |
 | Trim drift, 6 samples, code held across the extremes | within 60 mV | see "Trim across the ranges" | | | met |

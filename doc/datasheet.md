@@ -32,7 +32,7 @@ rests, and then regulation starts.
 | VDD | supply | 1.08 to 1.32 V | core rail, shared with the chip's logic |
 | VSS | ground | 0 V | substrate |
 | CLK | input | VDD logic | 20 MHz clock |
-| EN | input | VDD logic | a rising edge starts calibration and then regulation; low stops the pump |
+| EN | input | VDD logic | a rising edge, once VDD is within 1.08 to 1.32 V, starts calibration and then regulation; low stops the pump |
 | VREF | input | 0.80 V | reference, high impedance at the comparator |
 | VOUT | output | 2.50 V | regulated output, 0 to 40 uA |
 | READY | output | VDD logic | high once the trim code is held and regulation runs |
@@ -86,9 +86,13 @@ column names where each figure comes from.
 | Trim step, input-referred | up / down | 0.77 / 0.84 | 1.03 / 1.09 | 1.29 / 1.22 | mV | 0.6 to 1.5 | CI, schematic |
 | Comparator current from VDD | clocked at 20 MHz | 1.2 | 1.4 | 1.6 | uA | at most 4 | CI, schematic |
 | Pump capacity into 2.50 V, a pulse every cycle | | 58.2 | 118.3 | 183.3 | uA | at least 40 | PC |
-| Least stress margin to the device ratings | start-up | 0.092 | 0.19 | 0.30 | V | at least 0 | CI |
+| Least stress margin to the device ratings | start-up, every node discharged | 0.092 | 0.19 | 0.30 | V | at least 0 | CI |
 | Least stress margin to the device ratings | supply square wave | 0.055 | 0.14 | 0.25 | V | at least 0 | CI |
 | Output noise, estimate from .noise | rms at VOUT, as seen by the comparator | 0.67 | 0.71 | 0.83 | mV | | model |
+
+The stress rows hold every terminal pair of a thick-oxide MOS to 3.3 V and of a thin-oxide MOS to 1.65 V, and
+junctions to 12 V, the ratings of the SG13G2 process specification. From the operating point with EN low the
+start-up margin is thinner, and is set by MD's gate to source.
 
 The runs behind the table:
 
@@ -113,6 +117,9 @@ bits), so calibration ends 28 cycles (1.4 us) after EN rises, as the RTL is writ
 shows CAL falling 1.39 us after EN rises, and no pump edge during calibration. Once CAL falls, READY rises
 and the pump runs every cycle until the output reaches its threshold, after which pulse skipping holds it. From a discharged output
 with 40 uA drawn, VOUT is within 2 % of its final value (1 us running mean) 4.5 to 7.4 us after EN rises.
+EN must rise only once VDD has settled within 1.08 to 1.32 V, for example from the chip's power-on reset.
+The calibration trims at the supply present when EN rises, so with EN tied to VDD a slow supply ramp holds
+a wrong code until EN falls: a 20 us ramp at typ so left the output below its band.
 
 ![Start-up at typ, 40 uA](datasheet/startup.png)
 
@@ -254,7 +261,8 @@ that followed it read every run and exited 0. `make datasheet` has not been run 
 
 - Loads above 40 uA, and a capacitor added on VOUT outside the IP.
 - Supply and temperature crossings other than the three corners in the whole-circuit benches. The block
-  benches were run at the crossings before CB was cut to 208 pF (`make crossings`).
+  benches were run at the crossings before CB was cut to 208 pF (`make crossings`). Efficiency at 40 uA falls
+  below 45 % at ss, 1.08 V and 85 C.
 - Mismatch in the whole-circuit benches. Mismatch is simulated on the sense block and trim_sar alone, and the
   mean output after trim is predicted from it.
 - Noise from transient simulation, since ngspice devices are silent in a transient. The noise figure is an

@@ -102,8 +102,9 @@ installs no EDA tool and no kit: it stops with "missing: TOOL" when one of these
 | FLOW_HOME | OpenROAD-flow-scripts, for the flow |
 
 `bash .ci/run` is what CI runs: set-up, `make test`, a clean build, the whole sign-off of both
-configurations, then the pending list. The project needs the `signoff` command (`signoff help`). Only SIGNOFF
-PASS, its last line, is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+configurations, then the pending list and the CPU minutes of the whole run. The project needs the `signoff`
+command (`signoff help`). Only SIGNOFF PASS, its last line, is signed off; SIGNOFF OPEN means that everything
+that failed is on the pending list.
 
 Other targets: `make layout` writes build/gds/pump_core.gds, `make layout-png` the plot in doc/,
 `make layout-rules` measures LU.b and the wide-line spacing of the drawn core with our own script, and
